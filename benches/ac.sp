@@ -1,0 +1,31 @@
+ambgmc transfer at every code
+.include ambgmc_fixture.spice
+
+vsigp sigp 0 dc 0 ac 0.5
+vsign sign 0 dc 0 ac -0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sweep every code
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  setplot const
+  let bit0 = ($code % 2) * vddv
+  let bit1 = (floor($code / 2) % 2) * vddv
+  let bit2 = (floor($code / 4) % 2) * vddv
+  let bit3 = (floor($code / 8) % 2) * vddv
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  alter vcode3 dc = $&bit3
+  ac dec 50 100k 2g
+  let vout = v(outp) - v(outn)
+  set name = "ac_c$code"
+  wrdata {$name}.txt vout
+  echo "code $code swept"
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,72 @@
+ambgmc step response and code change
+.include ambgmc_fixture.spice
+
+* 300 mV differential step with a 50 ps edge at 5 ns
+vstep amp 0 dc 0
+vsigp sigp stepp dc 0 ac 0.5
+vsign sign stepn dc 0 ac -0.5
+bstepp stepp 0 v=v(amp)/2*min(max((time-5n)/50p, 0), 1)
+bstepn stepn 0 v=-v(amp)/2*min(max((time-5n)/50p, 0), 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* find the code nearest 150 MHz
+let best = 1e30
+let bestcode = -1
+let error = 0
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  setplot const
+  let bit0 = ($code % 2) * vddv
+  let bit1 = (floor($code / 2) % 2) * vddv
+  let bit2 = (floor($code / 4) % 2) * vddv
+  let bit3 = (floor($code / 8) % 2) * vddv
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  alter vcode3 dc = $&bit3
+  ac dec 40 10meg 1g
+  let vdbout = db(v(outp) - v(outn))
+  let target = vdbout[0] - 3
+  meas ac fc when vdbout=$&target fall=1
+  let const.error = abs(fc - 150e6)
+  if const.error < const.best
+    let const.best = const.error
+    let const.bestcode = $code
+  end
+  destroy all
+end
+setplot const
+echo "step_code = $&bestcode"
+
+* step at that code
+let bit0 = (bestcode % 2) * vddv
+let bit1 = (floor(bestcode / 2) % 2) * vddv
+let bit2 = (floor(bestcode / 4) % 2) * vddv
+let bit3 = (floor(bestcode / 8) % 2) * vddv
+alter vcode0 dc = $&bit0
+alter vcode1 dc = $&bit1
+alter vcode2 dc = $&bit2
+alter vcode3 dc = $&bit3
+alter vstep dc = 0.3
+tran 10p 40n 0 20p
+let vout = v(outp) - v(outn)
+wrdata step.txt vout
+echo 5e-9 > step_time.txt
+destroy all
+
+* change the code from 0 to 15 at 10 ns with no signal
+setplot const
+alter vstep dc = 0
+alter @vcode0[pulse] = [ 0 $&vddv 10n 50p 50p 1 2 ]
+alter @vcode1[pulse] = [ 0 $&vddv 10n 50p 50p 1 2 ]
+alter @vcode2[pulse] = [ 0 $&vddv 10n 50p 50p 1 2 ]
+alter @vcode3[pulse] = [ 0 $&vddv 10n 50p 50p 1 2 ]
+tran 10p 60n 0 20p
+let vocm = (v(outp) + v(outn)) / 2
+wrdata codechange.txt vocm
+echo 10e-9 > codechange_time.txt
+.endc
+.end

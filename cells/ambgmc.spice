@@ -1,0 +1,29 @@
+* ambgmc filter top
+.include ambgmc_sizes.spice
+.include ambgmc_bias.spice
+.include ambgmc_ota.spice
+.include ambgmc_cmfb.spice
+.include ambgmc_bank.spice
+.include ambgmc_biquad1.spice
+.include ambgmc_biquad2.spice
+.include ambgmc_biquad3.spice
+
+.subckt ambgmc inp inn outp outn code0 code1 code2 code3 rext vcm vdd vss
+
+* bias and common-mode reference
+xbias rext vcm nbias pbias ncas pcas vdd vss ambgmc_bias
+
+* three biquads, low Q first
+xbq1 inp inn b1p b1n code0 code1 code2 code3 vcm nbias pbias ncas pcas vdd vss ambgmc_biquad1
+xbq2 b1p b1n b2p b2n code0 code1 code2 code3 vcm nbias pbias ncas pcas vdd vss ambgmc_biquad2
+xbq3 b2p b2n b3p b3n code0 code1 code2 code3 vcm nbias pbias ncas pcas vdd vss ambgmc_biquad3
+
+* I2V into a matched gm load, unity gain
+xi2v b3p b3n outp outn cmfbo nbias pbias ncas pcas vdd vss ambgmc_ota k=2
+xload outn outp outp outn cmfbo nbias pbias ncas pcas vdd vss ambgmc_ota k=2
+xcmo outp outn vcm cmfbo nbias vdd vss ambgmc_cmfb n=4
+
+* routing to the output pins, per side
+cwireop outp vss 10f
+cwireon outn vss 10f
+.ends ambgmc

@@ -1,0 +1,318 @@
+"""Post scripts end to end"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ambgmc_measure import prbs7
+from make_ac_case import case_cutoff, case_gain_db
+from signals import (
+    bessel_response, exact_group_delay, log_sweep, nrz_with_isi, prbs_periods,
+    second_order_step, tone, write_wrdata)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_post(script, folder):
+    # Keep each script on one thread, because the BLAS pool otherwise spins on every core.
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(
+        [sys.executable, f"measure/{script}"], cwd=ROOT, env=environment,
+        capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    pairs = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line]
+    return [(name, float(value)) for name, value in pairs]
+
+
+def figure(result, name):
+    values = [value for key, value in figures(result) if key == name]
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert "error" in lines[0] and message in lines[0], lines[0]
+
+
+# ac
+
+@pytest.fixture
+def ac_case(tmp_path):
+    shutil.copytree(CASES / "ac_16_codes", tmp_path, dirs_exist_ok=True)
+    return tmp_path
+
+
+def test_ac_case_of_16_codes():
+    result = run_post("ac_post.py", CASES / "ac_16_codes")
+    cutoffs = [case_cutoff(code) for code in range(16)]
+    for code in range(16):
+        assert figure(result, f"fc_c{code:02d}_mhz") == pytest.approx(cutoffs[code] / 1e6, rel=5e-3)
+
+    # gains come in code order
+    gains = [value for name, value in figures(result) if name == "dc_gain_db"]
+    assert gains == pytest.approx([case_gain_db(code) for code in range(16)], abs=0.01)
+
+    # worst target against the true cut-offs
+    targets = np.arange(100, 201) * 1e6
+    worst = max(min(abs(fc - target) for fc in cutoffs) / target for target in targets) * 100
+    assert figure(result, "coverage_error_pct") == pytest.approx(worst, rel=0.03)
+
+    assert figure(result, "gd_code") == 5
+    assert figure(result, "gd_flat_ns") == pytest.approx(exact_group_delay([10e6], 150e6)[0] * 1e9, rel=2e-3)
+    assert 0 <= figure(result, "gd_variation_ns") < 0.01
+
+
+def test_ac_group_delay_peak(ac_case):
+    freq = log_sweep(1e6, 1e9, 100)
+    write_wrdata(ac_case / "ac_c05.txt", freq, bessel_response(freq, 150e6, norm="butter"), "frequency")
+    dense = np.logspace(7, np.log10(150e6), 2000)
+    exact = exact_group_delay(dense, 150e6, norm="butter")
+    result = run_post("ac_post.py", ac_case)
+    assert figure(result, "gd_code") == 5
+    assert figure(result, "gd_variation_ns") == pytest.approx((exact.max() - exact.min()) * 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("moved", [2, 9])
+def test_ac_gd_code_follows_cutoffs(ac_case, moved):
+    # The moved code lands nearer 150 MHz than code 5, on either side of it.
+    freq = log_sweep(1e6, 1e9, 100)
+    write_wrdata(ac_case / f"ac_c{moved:02d}.txt", freq, bessel_response(freq, 150.1e6), "frequency")
+    assert figure(run_post("ac_post.py", ac_case), "gd_code") == moved
+
+
+def test_ac_missing_code_fails(ac_case):
+    (ac_case / "ac_c07.txt").unlink()
+    assert_fails(run_post("ac_post.py", ac_case), "ac_c07.txt: file not found")
+
+
+def test_ac_empty_file_fails(ac_case):
+    (ac_case / "ac_c03.txt").write_text("")
+    assert_fails(run_post("ac_post.py", ac_case), "empty")
+
+
+def test_ac_garbled_file_fails(ac_case):
+    path = ac_case / "ac_c12.txt"
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30][:20]
+    path.write_text("\n".join(lines))
+    assert_fails(run_post("ac_post.py", ac_case), "line 31 is garbled")
+
+
+def test_ac_nan_fails(ac_case):
+    path = ac_case / "ac_c00.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:2] + ["nan"])
+    path.write_text("\n".join(lines))
+    assert_fails(run_post("ac_post.py", ac_case), "NaN")
+
+
+def test_ac_without_crossing_fails(ac_case):
+    freq = log_sweep(1e6, 100e6, 50)
+    write_wrdata(ac_case / "ac_c00.txt", freq, bessel_response(freq, 220e6), "frequency")
+    assert_fails(run_post("ac_post.py", ac_case), "ac_c00.txt: response never falls 3 dB")
+
+
+def test_ac_late_sweep_start_fails(ac_case):
+    freq = log_sweep(5e6, 1e9, 50)
+    write_wrdata(ac_case / "ac_c04.txt", freq, bessel_response(freq, 160e6), "frequency")
+    assert_fails(run_post("ac_post.py", ac_case), "ac_c04.txt: sweep starts at 5 MHz, above 1 MHz")
+
+
+def test_ac_without_signoff_dir_fails():
+    assert_fails(run_post("ac_post.py", None), "SIGNOFF_DIR is not set")
+
+
+def test_ac_with_missing_folder_fails(tmp_path):
+    assert_fails(run_post("ac_post.py", tmp_path / "absent"), "not a directory")
+
+
+# tempco
+
+def write_tempco(folder, drift_by_code):
+    freq = log_sweep(1e6, 1e9, 50)
+    for code, (low, high) in drift_by_code.items():
+        corner = case_cutoff(code)
+        for temp, scale in (("m40", 1 + low / 100), ("27", 1.0), ("125", 1 - high / 100)):
+            h = bessel_response(freq, corner * scale)
+            write_wrdata(folder / f"tc_{temp}_c{code:02d}.txt", freq, h, "frequency")
+
+
+@pytest.mark.parametrize("drift_by_code, worst, expected", [
+    ({0: (1.0, 2.0), 7: (2.0, 4.0), 15: (1.5, 1.5)}, 7, 6.0),
+    ({0: (3.0, 3.0), 7: (1.0, 1.0), 15: (0.5, 0.5)}, 0, 6.0),
+    ({0: (0.5, 0.5), 7: (1.0, 1.0), 15: (-1.0, 4.0)}, 15, 4.0),
+])
+def test_tempco_worst_code(tmp_path, drift_by_code, worst, expected):
+    write_tempco(tmp_path, drift_by_code)
+    result = run_post("tempco_post.py", tmp_path)
+    assert figure(result, "fc_drift_pct") == pytest.approx(expected, abs=0.05)
+    assert figure(result, "drift_code") == worst
+
+
+def test_tempco_uneven_codes_fail(tmp_path):
+    write_tempco(tmp_path, {0: (1.0, 1.0), 7: (1.0, 1.0)})
+    (tmp_path / "tc_125_c07.txt").unlink()
+    assert_fails(run_post("tempco_post.py", tmp_path), "differ")
+
+
+def test_tempco_without_files_fails(tmp_path):
+    assert_fails(run_post("tempco_post.py", tmp_path), "no tc_27_cNN.txt files")
+
+
+def test_tempco_late_sweep_start_fails(tmp_path):
+    write_tempco(tmp_path, {3: (1.0, 1.0)})
+    freq = log_sweep(10e6, 1e9, 50)
+    write_wrdata(tmp_path / "tc_125_c03.txt", freq, bessel_response(freq, 170e6), "frequency")
+    assert_fails(run_post("tempco_post.py", tmp_path), "tc_125_c03.txt: sweep starts at 10 MHz")
+
+
+def test_tempco_garbled_file_fails(tmp_path):
+    write_tempco(tmp_path, {3: (1.0, 1.0)})
+    (tmp_path / "tc_m40_c03.txt").write_text(" frequency vout vout\n 1e6 0.5 oops\n")
+    assert_fails(run_post("tempco_post.py", tmp_path), "tc_m40_c03.txt: line 2 is garbled")
+
+
+# thd
+
+def write_thd(folder, levels_by_code):
+    for code, levels in levels_by_code.items():
+        t, v = tone(20e6, 4, 500, levels, amplitude=0.15, offset=0.0)
+        write_wrdata(folder / f"thd_c{code:02d}.txt", t + 50e-9, v)
+
+
+def test_thd_codes(tmp_path):
+    write_thd(tmp_path, {0: [(3, -40)], 7: [(2, -45), (3, -36)], 15: [(3, -33), (5, -40)]})
+    result = run_post("thd_post.py", tmp_path)
+    expected = [-40, 10 * np.log10(10 ** -4.5 + 10 ** -3.6), 10 * np.log10(10 ** -3.3 + 1e-4)]
+    assert [value for name, value in figures(result) if name == "thd_db"] == pytest.approx(expected, abs=0.01)
+    assert figure(result, "thd_c07_db") == pytest.approx(expected[1], abs=0.01)
+    assert figure(result, "hd2_c07_db") == pytest.approx(-45, abs=0.01)
+    assert figure(result, "hd3_c15_db") == pytest.approx(-33, abs=0.01)
+    assert figure(result, "vout_pp_c00_mv") == pytest.approx(300, rel=0.02)
+
+
+def test_thd_single_code(tmp_path):
+    write_thd(tmp_path, {15: [(3, -38)]})
+    result = run_post("thd_post.py", tmp_path)
+    assert [name for name, _ in figures(result)].count("thd_db") == 1
+    assert figure(result, "thd_db") == pytest.approx(-38, abs=0.01)
+
+
+def test_thd_partial_period_fails(tmp_path):
+    t, v = tone(20e6, 4, 500, [(3, -40)])
+    write_wrdata(tmp_path / "thd_c07.txt", t[:-100], v[:-100])
+    assert_fails(run_post("thd_post.py", tmp_path), "thd_c07.txt: record spans")
+
+
+def test_thd_code_without_padding_fails(tmp_path):
+    write_thd(tmp_path, {15: [(3, -38)]})
+    shutil.copy(tmp_path / "thd_c15.txt", tmp_path / "thd_c7.txt")
+    assert_fails(run_post("thd_post.py", tmp_path), "thd_c7.txt: the code must be two digits")
+
+
+def test_thd_without_files_fails(tmp_path):
+    assert_fails(run_post("thd_post.py", tmp_path), "no thd_cNN.txt files")
+
+
+# step
+
+def write_step(folder, initial=1.05, final=1.35, tau=4e-9):
+    t = np.linspace(0, 60e-9, 6001)
+    write_wrdata(folder / "step.txt", t, second_order_step(t, 10e-9, initial, final, 0.7, 200e6))
+    (folder / "step_time.txt").write_text("1.0e-08\n")
+    vocm = 1.1 + 0.05 * np.exp(-(t - 20e-9) / tau) * (t >= 20e-9)
+    write_wrdata(folder / "codechange.txt", t, vocm, vector="vocm")
+    (folder / "codechange_time.txt").write_text("2.0e-08\n")
+
+
+@pytest.mark.parametrize("initial, final", [(1.05, 1.35), (1.35, 1.05)])
+def test_step(tmp_path, initial, final):
+    write_step(tmp_path, initial, final)
+    result = run_post("step_post.py", tmp_path)
+    expected = 100 * np.exp(-np.pi * 0.7 / np.sqrt(1 - 0.49))
+    assert figure(result, "overshoot_pct") == pytest.approx(expected, rel=5e-3)
+    assert figure(result, "recovery_ns") == pytest.approx(4 * np.log(5), rel=2e-3)
+
+
+def test_step_missing_time_fails(tmp_path):
+    write_step(tmp_path)
+    (tmp_path / "codechange_time.txt").unlink()
+    assert_fails(run_post("step_post.py", tmp_path), "codechange_time.txt: file not found")
+
+
+def test_step_garbled_time_fails(tmp_path):
+    write_step(tmp_path)
+    (tmp_path / "step_time.txt").write_text("10n\n")
+    assert_fails(run_post("step_post.py", tmp_path), "step_time.txt: expected exactly 1 number")
+
+
+def test_step_wrong_vector_fails(tmp_path):
+    write_step(tmp_path)
+    t = np.linspace(0, 60e-9, 6001)
+    write_wrdata(tmp_path / "codechange.txt", t, np.full_like(t, 1.1), vector="vout")
+    assert_fails(run_post("step_post.py", tmp_path), "expected vocm")
+
+
+def test_step_unsettled_fails(tmp_path):
+    write_step(tmp_path, tau=40e-9)
+    assert_fails(run_post("step_post.py", tmp_path), "still outside the 10 mV band")
+
+
+# eye
+
+def write_eye(folder, isi_155, isi_270):
+    bits = np.concatenate([prbs_periods(3), prbs7(1)])
+    starts = []
+    for label, rate, isi in (("155", 155.52e6, isi_155), ("270", 270e6, isi_270)):
+        t, v = nrz_with_isi(bits, 1 / rate, isi, delay=0.4 / rate, per_bit=32)
+        write_wrdata(folder / f"eye_{label}.txt", t, 1.2 + 0.15 * v)
+        starts.append(127.5 / rate)
+    (folder / "eye_start.txt").write_text(f"{starts[0]:.9e} {starts[1]:.9e}\n")
+
+
+def isi_opening(isi):
+    return 100 * (2 - 2 * isi) / (2 - isi / 63)
+
+
+@pytest.mark.parametrize("isi_155, isi_270", [(0.05, 0.3), (0.3, 0.05)])
+def test_eye_rates(tmp_path, isi_155, isi_270):
+    write_eye(tmp_path, isi_155, isi_270)
+    result = run_post("eye_post.py", tmp_path)
+    expected = [isi_opening(isi_155), isi_opening(isi_270)]
+    assert [value for name, value in figures(result) if name == "opening_pct"] == pytest.approx(expected, rel=1e-4)
+    assert figure(result, "opening_155_pct") == pytest.approx(expected[0], rel=1e-4)
+    assert figure(result, "opening_270_pct") == pytest.approx(expected[1], rel=1e-4)
+
+
+def test_eye_one_start_time_fails(tmp_path):
+    write_eye(tmp_path, 0.1, 0.1)
+    (tmp_path / "eye_start.txt").write_text("1e-7\n")
+    assert_fails(run_post("eye_post.py", tmp_path), "expected exactly 2 number")
+
+
+def test_eye_missing_record_fails(tmp_path):
+    write_eye(tmp_path, 0.1, 0.1)
+    (tmp_path / "eye_270.txt").unlink()
+    assert_fails(run_post("eye_post.py", tmp_path), "eye_270.txt: file not found")
+
+
+def test_eye_short_record_fails(tmp_path):
+    write_eye(tmp_path, 0.1, 0.1)
+    (tmp_path / "eye_start.txt").write_text("1.7e-6 1.0e-7\n")
+    assert_fails(run_post("eye_post.py", tmp_path), "eye_155.txt: 117 bits after the eye start")
