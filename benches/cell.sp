@@ -18,30 +18,34 @@ ecm incm 0 poly(2) vcm 0 voff 0 0 1 1
 einp inp incm vdiff 0 0.5
 einn inn incm vdiff 0 -0.5
 
-* unit cell with outputs held at vcm
+* unit cell, outputs held at vcm plus a differential test voltage
 xdut inp inn outp outn cmfb nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
 xcm holdp holdn vcm cmfb nbias vdd 0 ambgmc_cmfb n=1
-eholdp holdp 0 vcm 0 1
-eholdn holdn 0 vcm 0 1
+vout vout 0 dc 0 ac 0
+eholdp holdp 0 poly(2) vcm 0 vout 0 0 1 0.5
+eholdn holdn 0 poly(2) vcm 0 vout 0 0 1 -0.5
 vsensep holdp outp dc 0
 vsensen holdn outn dc 0
 
-* node A of biquad 1 for its output conductance, inputs at vcm
-xv2i vcm vcm ap an cmfba nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
-xfb vcm vcm ap an cmfba nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
-xq vcm vcm ap an cmfba nbias pbias ncas pcas vdd 0 ambgmc_ota k={kq1}
-xcma holdap holdan vcm cmfba nbias vdd 0 ambgmc_cmfb n={2+kq1}
-vnode vnode 0 dc 0 ac 0
-eholdap holdap 0 poly(2) vcm 0 vnode 0 0 1 0.5
-eholdan holdan 0 poly(2) vcm 0 vnode 0 0 1 -0.5
-vsenseap holdap ap dc 0
-vsensean holdan an dc 0
+* node B of a biquad: forward output, feedback and next-stage inputs, own CMFB
+xfw vcm vcm bp bn cmfbb nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
+xfb bp bn fbp fbn cmfbfb nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
+xnext bp bn nxp nxn cmfbnx nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
+xcmb bp bn vcm cmfbb nbias vdd 0 ambgmc_cmfb n=1
+xcmfb fbp fbn vcm cmfbfb nbias vdd 0 ambgmc_cmfb n=1
+xcmnx nxp nxn vcm cmfbnx nbias vdd 0 ambgmc_cmfb n=1
+efbp fbp 0 vcm 0 1
+efbn fbn 0 vcm 0 1
+enxp nxp 0 vcm 0 1
+enxn nxn 0 vcm 0 1
+
+* differential test current into node B, whose CMFB keeps its common mode
+inode bn bp dc 0 ac 0
 
 .control
 set num_threads=1
 echo "cell: operating point"
 op
-let vcm_op = v(vcm)
 let pcas_v = v(pcas)
 set pcas_v = "$&pcas_v"
 let vth_cmfb = @m.xcm.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
@@ -50,61 +54,23 @@ set cmfb_margin_mv = "$&cmfb_margin_mv"
 
 * headroom of every device of the cell
 let sat_margin_mv = 1
-let margin = abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
+foreach device xm1 xm2 xa1 xa2 xc1 xc2
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+  end
 end
-let margin = abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
+foreach device xt1 xt2
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+  end
 end
-let margin = abs(@m.xdut.xa1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xa2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xa2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xt1.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xt2.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xl1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xl1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xl2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xl2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xl3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xl3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xl4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xl4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xq1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xq1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
-end
-let margin = abs(@m.xdut.xq2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xq2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < sat_margin_mv
-  let sat_margin_mv = margin
+foreach device xl1 xl2 xl3 xl4 xq1 xq2
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+  end
 end
 let sat_margin_mv = 1000*sat_margin_mv
 set sat_margin_mv = "$&sat_margin_mv"
@@ -117,14 +83,23 @@ set gm_ms = "$&gm_ms"
 let phase_deg = -180/pi*(cph(gm)[2] - cph(gm)[0])
 set phase_deg = "$&phase_deg"
 
-echo "cell: output conductance of node A, biquad 1"
+* a0 is Gm over the differential output conductance of node B, the lossless
+* integrator of a biquad, so it sets the DC gain error of about 1/(Q a0)
+echo "cell: output conductance of node B"
 alter vdiff acmag=0
-alter vnode acmag=1
+alter inode acmag=1
 ac lin 1 1k 1k
-let gout = real(i(vsenseap) - i(vsensean))
+let gout = real(2/(v(bp) - v(bn)))
 let a0 = $gm_ms/1000/gout
 set a0 = "$&a0"
-alter vnode acmag=0
+alter inode acmag=0
+
+echo "cell: output capacitance at 300 MHz"
+alter vout acmag=1
+ac lin 1 300meg 300meg
+let cout_ff = 1e15*imag(i(vsensep) - i(vsensen))/(2*pi*300e6)
+set cout_ff = "$&cout_ff"
+alter vout acmag=0
 alter vdiff acmag=1
 
 echo "cell: input common mode 0.1 V low and high"
@@ -152,6 +127,31 @@ let h3 = sqrt(mean(yw*sin(3*w1*tw))^2 + mean(yw*cos(3*w1*tw))^2)
 let hd3_db = 20*log10(h3/h1)
 set hd3_db = "$&hd3_db"
 
+* Run the drift last, because it leaves the supply and temperature changed.
+* The loop variable is not named temp, which is taken by ngspice.
+echo "cell: transconductance at -40, 27 and 125 C, 1.8 V"
+alter vdd dc=1.8
+set gm_high = 0
+set gm_low = 1
+foreach celsius -40 27 125
+  option temp=$celsius
+  ac lin 1 1k 1k
+  let gm_at = real(i(vsensen) - i(vsensep))
+  set gm_at = "$&gm_at"
+  if $gm_at > $gm_high
+    set gm_high = $gm_at
+  end
+  if $gm_at < $gm_low
+    set gm_low = $gm_at
+  end
+  if $celsius = 27
+    set gm_room = $gm_at
+  end
+  echo "cell: Gm at $celsius C is $gm_at S"
+end
+let gm_drift_pct = 100*($gm_high - $gm_low)/$gm_room
+set gm_drift_pct = "$&gm_drift_pct"
+
 echo "gm_ms = $gm_ms"
 echo "a0 = $a0"
 echo "hd3_db = $hd3_db"
@@ -161,5 +161,7 @@ echo "pcas_v = $pcas_v"
 echo "cmfb_margin_mv = $cmfb_margin_mv"
 echo "gm_lowcm_ms = $gm_lowcm_ms"
 echo "gm_highcm_ms = $gm_highcm_ms"
+echo "cout_ff = $cout_ff"
+echo "gm_drift_pct = $gm_drift_pct"
 .endc
 .end

@@ -11,7 +11,7 @@ xp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.0 l=2 ad=3.48 as=3.48 pd=24.5
 * mirror gate compensation
 * Keep the pg pole slower than rext with 17 pF of board and pad capacitance,
 * because the core loop is positive and rings once that pole is the faster one.
-xcc vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 20 pF of inverted gate
+xcc vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 18 pF, pg pole near 80 ns
 
 * start-up
 xs1 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trickle pull-up, about 1 uA

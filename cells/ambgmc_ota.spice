@@ -15,8 +15,8 @@ xt1 tm nbias vss vss sky130_fd_pr__nfet_01v8 w={104.6*k} l=0.5 ad={30.33*k} as={
 xt2 ta nbias vss vss sky130_fd_pr__nfet_01v8 w={13.1*k} l=0.5 ad={3.8*k} as={3.8*k} pd={26.2*k+0.58} ps={26.2*k+0.58} ; 1/8 of xt1
 
 * nmos cascodes
-xc1 outn ncas dn vss sky130_fd_pr__nfet_01v8_lvt w={21.0*k} l=0.25 ad={6.09*k} as={6.09*k} pd={42.0*k+0.58} ps={42.0*k+0.58} ; short for phase at 420 MHz
-xc2 outp ncas dp vss sky130_fd_pr__nfet_01v8_lvt w={21.0*k} l=0.25 ad={6.09*k} as={6.09*k} pd={42.0*k+0.58} ps={42.0*k+0.58} ; matches xc1
+xc1 outn ncas dn vss sky130_fd_pr__nfet_01v8_lvt w={21.0*k} l=0.25 ad={3.045*k} as={4.5675*k} pd={21.0*k+1.16} ps={31.5*k+1.74} ; 4 fingers, shared drains, short for phase at 420 MHz
+xc2 outp ncas dp vss sky130_fd_pr__nfet_01v8_lvt w={21.0*k} l=0.25 ad={3.045*k} as={4.5675*k} pd={21.0*k+1.16} ps={31.5*k+1.74} ; matches xc1
 
 * loads, fixed and controlled
 xl1 lp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w={94.8*k} l=0.7 ad={27.49*k} as={27.49*k} pd={189.6*k+0.58} ps={189.6*k+0.58} ; fixed 0.7 of the load current
@@ -25,8 +25,8 @@ xl3 lp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={20.8*k} l=0.35 ad={6.03*k} as
 xl4 ln cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={20.8*k} l=0.35 ad={6.03*k} as={6.03*k} pd={41.6*k+0.58} ps={41.6*k+0.58} ; matches xl3
 
 * pmos cascodes
-xq1 outp pcas lp vdd sky130_fd_pr__pfet_01v8_lvt w={90.0*k} l=0.5 ad={26.1*k} as={26.1*k} pd={180.0*k+0.58} ps={180.0*k+0.58} ; wide for headroom at ss_hot
-xq2 outn pcas ln vdd sky130_fd_pr__pfet_01v8_lvt w={90.0*k} l=0.5 ad={26.1*k} as={26.1*k} pd={180.0*k+0.58} ps={180.0*k+0.58} ; matches xq1
+xq1 outp pcas lp vdd sky130_fd_pr__pfet_01v8_lvt w={90.0*k} l=0.5 ad={13.05*k} as={15.66*k} pd={90.0*k+2.9} ps={108.0*k+3.48} ; 10 fingers, shared drains, wide for headroom at ss_hot
+xq2 outn pcas ln vdd sky130_fd_pr__pfet_01v8_lvt w={90.0*k} l=0.5 ad={13.05*k} as={15.66*k} pd={90.0*k+2.9} ps={108.0*k+3.48} ; matches xq1
 
 * wiring on the cascode and tail nodes
 cwiredp dp vss 3f

@@ -1,9 +1,11 @@
 * ambgmc node sizes
 
-* Bank unit widths scale as 1/(w0/wc) of each biquad
-.param wunit_bq1a=8.4 wunit_bq1b=8.4
-.param wunit_bq2a=8.0 wunit_bq2b=8.0
-.param wunit_bq3a=7.1 wunit_bq3b=7.1
+* Node B carries fewer OTA terminals than node A, so its bank is scaled by
+* the ratio of the fixed parts (CfB/CfA). CA/CB then holds over every code
+* and the damping sets Q through Q = (Gm/Gq) sqrt(CA/CB).
+.param wunit_bq1a=11.22 wunit_bq1b=4.48
+.param wunit_bq2a=10.24 wunit_bq2b=4.79
+.param wunit_bq3a=6.09 wunit_bq3b=5.72
 
-* Damping transconductors, k = Gq/Gm
-.param kq1=1.96 kq2=1.64 kq3=0.977
+* Damping transconductors, k = Gq/Gm, trimmed for Q at code 7 at tt
+.param kq1=3.366 kq2=2.579 kq3=1.093
