@@ -60,11 +60,11 @@ destroy all
 * change the code from 0 to 15 at 10 ns with no signal
 setplot const
 alter vstep dc = 0
-alter @vcode0[pulse] = [ 0 $&vddv 10n 50p 50p 1 2 ]
-alter @vcode1[pulse] = [ 0 $&vddv 10n 50p 50p 1 2 ]
-alter @vcode2[pulse] = [ 0 $&vddv 10n 50p 50p 1 2 ]
-alter @vcode3[pulse] = [ 0 $&vddv 10n 50p 50p 1 2 ]
-tran 10p 60n 0 20p
+alter @vcode0[pulse] = [ 0 $&vddv 10n 50p 50p 400n 800n ]
+alter @vcode1[pulse] = [ 0 $&vddv 10n 50p 50p 400n 800n ]
+alter @vcode2[pulse] = [ 0 $&vddv 10n 50p 50p 400n 800n ]
+alter @vcode3[pulse] = [ 0 $&vddv 10n 50p 50p 400n 800n ]
+tran 10p 150n 0 25p
 let vocm = (v(outp) + v(outn)) / 2
 wrdata codechange.txt vocm
 echo 10e-9 > codechange_time.txt

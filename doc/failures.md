@@ -1,0 +1,77 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures name the bench
+and corner that showed them. Entries under "Open" are limits still missed,
+with each recorded attempt.
+
+## Bias
+
+**Core oscillated with 15 pF on rext.** The compensation device had its
+drain on the mirror gate and its gate on vdd, so it added no capacitance. The
+`startup` bench (1 us ramp, 15 pF) showed the reference current swinging
+between 19 and 97 uA, and the 1 ms run did not finish. The gate now sits on
+the mirror gate, which gives about 18 pF and a 79 ns core time constant
+against 34 ns for rext with 17 pF.
+
+**Core mirror too narrow at ss_hot.** With the PMOS mirror at W 3, L 2 its
+gate fell to 0.155 V at ss_hot and the K device entered triode, which cut the
+core gm by 33%. The mirror is now W 12.
+
+**No model for a narrow pfet_01v8 at ss.** pfet_01v8 at W 0.42, L 20 has no
+valid model at the ss corners and ngspice stopped. The start-up pull-up is a
+pfet_01v8_lvt.
+
+**Controlled load starved.** Short-L bias mirrors mismatched by channel-length
+modulation, so the fixed loads took nearly all of the load current and the
+CMFB-controlled part carried 3 uA. The mirrors are now L 0.5 and cascoded,
+and the fixed part is 0.7 of the load.
+
+## Transconductor and CMFB
+
+**Integrator gain of 3.** With L 0.15 cascodes the output resistance gave an
+A0 of 3. Longer cascodes and loads raised it to 121 at tt (`cell`, node B).
+
+**CMFB phase margin 26 to 53 degrees.** The cmfb line carried too much gate
+capacitance and the CMFB had too much gm. Shorter controlled loads (L 0.35)
+and longer, narrower CMFB inputs (W 1, L 0.5) give at least 70 degrees at
+every corner (`cmfb`).
+
+**Output capacitance too large.** The wide single-finger cascodes put 67 fF
+on each output at tt. Folding them (10 fingers for the PMOS cascode, 4 for the
+NMOS cascode, shared drains) brought it to 49 fF (`cell`, `cout_ff`).
+
+## Filter
+
+**Cut-off 318 MHz at code 0 and Q 40% high.** Node A carries three
+transconductor outputs and two inputs against one output and two inputs on
+node B, so the fixed capacitance of node A was about twice that of node B
+(412 and 199 fF at tt). CA/CB then moved from 1.49 at code 0 to 1.18 at
+code 15, and the excess phase of the cells raised Q by a further 12% at
+code 0. The Bessel response flattened and widened (`ac` at tt: 318 to
+109 MHz, group delay variation 0.65 ns). The bank of node B is now scaled by
+the ratio of the fixed parts, so CA/CB holds at every code, and the damping
+was trimmed for Q at code 7 (kq 3.37, 2.58, 1.09). The `ac` bench at tt then
+gives 212 to 88 MHz, coverage error 3.9% and 0.13 ns of group delay
+variation.
+
+**Output common mode held high after a code change at ss_cold.** A code
+change from 0 to 15 lifted the output common mode by 0.45 V, and before the
+banks were rescaled it was still 0.5 V high 50 ns later (`step`, ss_cold).
+With the rescaled banks it returns within 10 mV in 27 ns. The record of the
+code change now runs for 140 ns after the change.
+
+## Benches
+
+**THD codes lost.** The `thd` deck built its code list in a control
+variable, which dropped the leading zero, so the files were named
+`thd_c0.txt` and `thd_c7.txt` and the post script read only code 15. The deck
+now pads the code, and the post script fails on a file whose code is not two
+digits.
+
+**Temperature loop did not run.** A control loop variable named `temp`
+collides with the simulator's own option of that name. The loop variable was
+renamed.
+
+**Common-mode source loaded vcm.** In the cell bench a source referenced to
+vcm pushed current into the vcm divider and raised vcm from 1.10 to 1.25 V.
+The bench sources are now referenced to ground.
