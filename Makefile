@@ -15,7 +15,7 @@ tt: $(addprefix tt-,$(BENCHES))
 	done
 
 $(addprefix tt-,$(BENCHES)): tt-%:
-	signoff sim $(CONFIG) $* --corner tt
+	signoff sim $(CONFIG) $* --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest tests

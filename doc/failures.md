@@ -75,3 +75,45 @@ renamed.
 **Common-mode source loaded vcm.** In the cell bench a source referenced to
 vcm pushed current into the vcm divider and raised vcm from 1.10 to 1.25 V.
 The bench sources are now referenced to ground.
+
+## Open
+
+**Cut-off drift over temperature (temperature_drift).** At 1.8 V the unit
+Gm falls from 1.305 mS at -40 C to 1.067 mS at 125 C at tt (`cell`,
+`gm_drift_pct` 19.8%), and the filter's cut-off moves 38% (tt) to 45%
+(ff_hot) against 8% (`tempco`). Three causes add up: the K = 4 core runs in
+strong inversion with mobility degradation, so its gm times rext falls from
+0.976 to 0.886; the main pair runs at 0.93 of the core's current density
+with 0.3 V of source-to-body voltage; and the quad's second pair, near weak
+inversion, keeps its gm while the main pair's falls, and it is subtracted.
+Attempts:
+
+1. Core in moderate inversion (W 16, L 0.5, and W 4, L 0.25). The core's own
+   gm times rext became flat (1.138 to 1.125), but the cell still drifted
+   because of the pair and the quad.
+2. Main pair at exactly the core's density (L 0.25). The cell tracked
+   within 4%, but the pair's overdrive at -40 C fell to 0.06 V and the cell's
+   HD3 became -23 dB. Restoring the overdrive brought the drift back to 20%.
+3. Degeneration of the core's unit device at the pair's resistance per
+   width. With a triode MOS the core's degeneration exceeded rext and the
+   core did not start; with res_high_po the drift was still 25%, because the
+   core equation then rests on a difference of about 70 mV.
+
+A degenerated pair whose replica sits inside the core, sized so that the
+resistance in the core's equation stays well below rext, is the next
+candidate. It changes the architecture and needs its own review.
+
+**DC gain at the hot corners (dc_gain).** The node B integrator gain is 19
+at ss_hot and 24 at ff_hot against 100 (`cell`, `a0`), so each biquad loses
+about kq/A0 and the chain reads -3.2 dB at ss_hot (`ac`). The PMOS cascode
+was in triode at ss_hot (Vds 0.25 V against Vdsat 0.28 V). Attempt 1: a
+wider pcas diode raised pcas by 90 mV, which put every device in saturation
+at ss_hot (margin 23 mV) but only raised a0 from 19 to 24 there and lowered
+it from 121 to 96 at tt, so it was reverted. The cascodes' intrinsic gain at
+125 C, not headroom alone, limits a0.
+
+**THD at the cold corners (thd).** The chain gives -30.2 dB at ss_cold and
+-31.7 dB at ff_cold at code 15 (`thd`). The quad's third-order null is set at
+27 C (-63.6 dB HD3 in `cell` at tt) and moves to -36 dB at -40 C. No attempt
+has been made yet, because the ratio of the quad depends on the choice made
+for Gm tracking.
