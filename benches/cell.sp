@@ -2,6 +2,7 @@ ambgmc unit transconductor on its node
 
 .include ../cells/ambgmc_sizes.spice
 .include ../cells/ambgmc_bias.spice
+.include ../cells/ambgmc_gmloop.spice
 .include ../cells/ambgmc_ota.spice
 .include ../cells/ambgmc_cmfb.spice
 
@@ -9,7 +10,8 @@ ambgmc unit transconductor on its node
 vdd vdd 0 {vdd}
 rext rext 0 2k
 cpad rext 0 2p
-xbias rext vcm nbias pbias ncas pcas vdd 0 ambgmc_bias
+xbias vcm vtop vbot vref nbias pbias ncas pcas ibias vdd 0 ambgmc_bias
+xloop rext vcm vtop vbot vref nbias nbias pbias ncas pcas ibias vdd 0 ambgmc_gmloop
 
 * input drive around vcm, offset sets the input common mode
 vdiff vdiff 0 dc 0 ac 1 sin(0 0.15 20meg)

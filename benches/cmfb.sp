@@ -2,6 +2,7 @@ ambgmc common-mode loops, Tian's method
 
 .include ../cells/ambgmc_sizes.spice
 .include ../cells/ambgmc_bias.spice
+.include ../cells/ambgmc_gmloop.spice
 .include ../cells/ambgmc_ota.spice
 .include ../cells/ambgmc_cmfb.spice
 .include ../cells/ambgmc_bank.spice
@@ -47,7 +48,8 @@ cwiren n vss 10f
 vdd vdd 0 {vdd}
 rext rext 0 2k
 cpad rext 0 2p
-xbias rext vcm nbias pbias ncas pcas vdd 0 ambgmc_bias
+xbias vcm vtop vbot vref nbias pbias ncas pcas ibias vdd 0 ambgmc_bias
+xloop rext vcm vtop vbot vref nbias nbias pbias ncas pcas ibias vdd 0 ambgmc_gmloop
 rcode0 code0 0 1k
 rcode15 code15 vdd 1k
 

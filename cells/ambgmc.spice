@@ -1,6 +1,7 @@
 * ambgmc filter top
 .include ambgmc_sizes.spice
 .include ambgmc_bias.spice
+.include ambgmc_gmloop.spice
 .include ambgmc_ota.spice
 .include ambgmc_cmfb.spice
 .include ambgmc_bank.spice
@@ -8,10 +9,7 @@
 .include ambgmc_biquad2.spice
 .include ambgmc_biquad3.spice
 
-.subckt ambgmc inp inn outp outn code0 code1 code2 code3 rext vcm vdd vss
-
-* bias and common-mode reference
-xbias rext vcm nbias pbias ncas pcas vdd vss ambgmc_bias
+.subckt ambgmc_chain inp inn outp outn code0 code1 code2 code3 vcm nbias pbias ncas pcas vdd vss
 
 * three biquads, low Q first
 xbq1 inp inn b1p b1n code0 code1 code2 code3 vcm nbias pbias ncas pcas vdd vss ambgmc_biquad1
@@ -26,4 +24,14 @@ xcmo outp outn vcm cmfbo nbias vdd vss ambgmc_cmfb n=4
 * routing to the output pins, per side
 cwireop outp vss 10f
 cwireon outn vss 10f
+.ends ambgmc_chain
+
+.subckt ambgmc inp inn outp outn code0 code1 code2 code3 rext vcm vdd vss
+
+* bias, common-mode reference and the Gm loop that sets nbias
+xbias vcm vtop vbot vref nbias pbias ncas pcas ibias vdd vss ambgmc_bias
+xloop rext vcm vtop vbot vref nbias nbias pbias ncas pcas ibias vdd vss ambgmc_gmloop
+
+* signal path
+xchain inp inn outp outn code0 code1 code2 code3 vcm nbias pbias ncas pcas vdd vss ambgmc_chain
 .ends ambgmc

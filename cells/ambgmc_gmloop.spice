@@ -1,0 +1,67 @@
+* ambgmc Gm reference loop
+
+.subckt ambgmc_gmloop rext vcm vtop vbot vref nctl nbias pbias ncas pcas ibias vdd vss
+
+* replica, four unit cells at vcm +/- dV/2
+xr1 vtop vbot rp rn cmr nbias pbias ncas pcas vdd vss ambgmc_ota k=1
+xr2 vtop vbot rp rn cmr nbias pbias ncas pcas vdd vss ambgmc_ota k=1
+xr3 vtop vbot rp rn cmr nbias pbias ncas pcas vdd vss ambgmc_ota k=1
+xr4 vtop vbot rp rn cmr nbias pbias ncas pcas vdd vss ambgmc_ota k=1
+xcmr rp rn vcm cmr nbias vdd vss ambgmc_cmfb n=4
+
+* Load the replica outputs differentially, so its output pole sits far above
+* the loop crossover and the residual error voltage costs only Vdiff/rdiff.
+xrd rp rn vss sky130_fd_pr__res_high_po w=0.5 l=60 ; about 40 kohm
+
+* amplifier tails from the core
+xat at ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 9 uA, slow on purpose
+xeb eb ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 36 uA
+xen eb eb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* rext regulator, its pin forced to vref = 2 dV
+xa1 am vref at at sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; large, its offset is a Gm error of Vos/vref
+xa2 ao rext at at sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xa1
+xa3 am am vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa4 ao am vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xa3
+xca vss ao vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 ; about 15 pF, dominant over rext with 15 pF
+xf mi ao vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; drives the mirror gate
+
+* reference mirror
+* xmr carries vref/rext. xm1 sources 2.4 times that into rn and xm4 sinks as
+* much from rp, which balances 4 Gm dV when Gm = 2.4/(2 rext), 1.2 mS.
+xm0 mi mi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; a quarter of xmr, outside the ratio
+xmr rext mi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm1 rn mi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=195 l=4 ad=56.55 as=56.55 pd=390.58 ps=390.58 ; 2.4 times xmr, 1.5% wider for its lower Vsd
+xm2 mn mi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81 l=4 ad=23.49 as=23.49 pd=162.58 ps=162.58 ; xmr, 1.2% wider for its lower Vsd
+xm3 mn mn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4 rp mn vss vss sky130_fd_pr__nfet_01v8 w=47.7 l=4 ad=13.83 as=13.83 pd=96.0 ps=96.0 ; 2.4 times xm3, trimmed for its higher Vds
+
+* error amplifier, degenerated pair into a symmetric output
+* Its output nctl is a port of its own so that a testbench can open the loop
+* there; the filter ties it to nbias.
+* The degeneration keeps the loop crossover low while the tails still slew
+* nbias fast enough for start-up.
+xe1 e1 rn es1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xe2 e2 rp es2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xe1
+xre es1 es2 vss sky130_fd_pr__res_high_po w=0.35 l=210 ; about 200 kohm, loop crossover under 1.3 MHz at ff_cold
+xet1 es1 eb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of xen
+xet2 es2 eb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xet1
+xe3 e1 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xe4 e2 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xe3
+xe5 nctl e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a quarter of xe3
+xe6 e6 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xe5
+xe7 e6 e6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe8 nctl e6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xe7
+
+* start-up aid
+* A tail-density detector holds sg high while the tails carry less than about
+* a quarter of their current, and xsu then charges nctl far faster than the
+* error amplifier's few microamperes can. Once the loop runs, sg sits near vss.
+xsp sg ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; about 1 uA
+xsd sg nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail density, about 4 uA when on
+xsu vdd sg nctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dominant pole of the loop
+xcn vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=130 l=20 ad=37.7 as=37.7 pd=260.58 ps=260.58 ; about 20 pF beside the tails' gates
+
+.ends ambgmc_gmloop
