@@ -48,8 +48,8 @@ let vcm_v = v(vcm)
 set vcm_v = "$&vcm_v"
 
 * output margin of the error amplifier to each rail
-let ea_low_margin_mv = 1000*(v(x) - @m.xloop.xe8.msky130_fd_pr__nfet_01v8[vdsat])
-let ea_high_margin_mv = 1000*(v(vdd) - v(x) - abs(@m.xloop.xe5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let ea_low_margin_mv = 1000*(v(x) - v(xloop.nc8) - @m.xloop.xe8c.msky130_fd_pr__nfet_01v8[vdsat])
+let ea_high_margin_mv = 1000*(v(xloop.pc5) - v(x) - abs(@m.xloop.xe5c.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 set ea_low_margin_mv = "$&ea_low_margin_mv"
 set ea_high_margin_mv = "$&ea_high_margin_mv"
 

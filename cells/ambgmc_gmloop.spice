@@ -11,7 +11,7 @@ xcmr rp rn vcm cmr nbias vdd vss ambgmc_cmfb n=4
 
 * Load the replica outputs differentially, so its output pole sits far above
 * the loop crossover and the residual error voltage costs only Vdiff/rdiff.
-xrd rp rn vss sky130_fd_pr__res_high_po w=0.5 l=60 ; about 40 kohm
+xrd rp rn vss sky130_fd_pr__res_high_po w=1 l=30 ; about 10 kohm
 
 * amplifier tails from the core
 xat at ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 9 uA, slow on purpose
@@ -43,15 +43,23 @@ xm4 rp mn vss vss sky130_fd_pr__nfet_01v8 w=47.7 l=4 ad=13.83 as=13.83 pd=96.0 p
 * nbias fast enough for start-up.
 xe1 e1 rn es1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xe2 e2 rp es2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xe1
-xre es1 es2 vss sky130_fd_pr__res_high_po w=0.35 l=210 ; about 200 kohm, loop crossover under 1.3 MHz at ff_cold
+xre es1 es2 vss sky130_fd_pr__res_high_po w=0.35 l=105 ; about 100 kohm, loop crossover under 1.3 MHz at ff_cold
 xet1 es1 eb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of xen
 xet2 es2 eb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xet1
 xe3 e1 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xe4 e2 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xe3
-xe5 nctl e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a quarter of xe3
+xe5 pc5 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a quarter of xe3
+xe5c nctl vpc pc5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode for loop gain
 xe6 e6 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xe5
 xe7 e6 e6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xe8 nctl e6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xe7
+xe8 nc8 e6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xe7
+xe8c nctl vnc nc8 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode for loop gain
+
+* cascode gates, one overdrive above the output devices' saturation
+xpc1 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc2 vpc eb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 9 uA
+xnc1 vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc2 vnc ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 9 uA
 
 * start-up aid
 * A tail-density detector holds sg high while the tails carry less than about
