@@ -82,9 +82,12 @@ corner and gate nothing.
        core time constant of 5.3 ns the core oscillates above about 6 pF at
        2.65 kohm.
      - serious
-     - Maximum external capacitance on rext stated as 15 pF. The core's
-       dominant time constant exceeds rext times 17 pF.
-     - row ``startup``, whose bench runs with 2 pF and 15 pF on rext
+     - Maximum external capacitance on rext stated as 15 pF. The core now
+       runs on an on-chip resistor, and rext is fed by the Gm loop's
+       regulator, whose dominant pole (15 pF on its amplifier output) lies
+       below the pole of rext with 17 pF.
+     - rows ``startup``, ``startup_max_pad`` and ``startup_max_pad_slow``,
+       whose bench runs with 2 pF and 15 pF on rext
    * - 10
      - Input common mode at vcm - 0.1 V at ss_hot. The first V2I's tail
        loses headroom and its Gm falls against the feedback cell, which
@@ -95,3 +98,71 @@ corner and gate nothing.
      - rows ``coverage_input_cm``, ``dc_gain_input_cm``,
        ``group_delay_input_cm`` and ``thd_input_cm``, stretch rows
        ``cell_gm_input_cm`` and ``cell_gm_input_cm_high``
+
+Second round: the Gm reference loop
+-----------------------------------
+
+The first circuit's cut-off drifted 38 to 45% over temperature, so the plan
+replaced the constant-gm tracking with a replica loop, and that revision was
+reviewed again in the same way. Its faults are numbered on from the first
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - One unit quad as the replica at dV = 100 mV. Its offset of 4 to 7 mV
+       becomes a Gm error of 5 to 7% shared by every cell, and two small
+       res_high_po segments add about 5%.
+     - serious
+     - Replica of four unit cells, dV units of 130 um2, and a reference
+       mirror at L = 4. The replica keeps the unit cell's own loads, so its
+       spread is measured rather than budgeted.
+     - rows ``coverage_mismatch`` and ``gm_loop_error_mismatch`` (1 sigma
+       of 20 samples)
+   * - 12
+     - At ss_hot the loop asks 1.2 to 1.5 times the first circuit's current
+       and the PMOS cascode leaves saturation, so A0 and the DC gain fall.
+     - serious
+     - Headroom budgeted at the current that the loop sets; the cell bench
+       is biased from the loop.
+     - rows ``dc_gain``, ``coverage`` and ``temperature_drift`` at ss_hot,
+       stretch rows ``cell_saturation`` and ``cell_a0``
+   * - 13
+     - A negative conductance sized for ss_hot leaves node B negative at
+       ss_cold and the chain reads +1.8 dB.
+     - serious
+     - Not used. A0 comes from the stack.
+     - row ``dc_gain`` at every corner
+   * - 14
+     - The DC gain budget left out the I2V and the input common mode, so
+       ``dc_gain_input_cm`` reads -1.51 dB at A0 = 70.
+     - moderate
+     - Sum of k/A0 over the three biquads and the I2V at most 0.1.
+     - rows ``gain_budget``, ``dc_gain`` and ``dc_gain_input_cm``
+   * - 15
+     - A Q window of 0.92 to 1.12 on the drawn biquad spends the whole
+       residual-Q allowance on one biquad.
+     - moderate
+     - Window of 0.98 to 1.06 at code 7.
+     - row ``biquad3_q`` of ``signoff run signoff/ambgmc_biquad3.toml``
+   * - 16
+     - vcm = 0.61 vdd leaves the varactors' 1.0 to 1.2 V common mode at both
+       supply ends.
+     - minor
+     - Divider with an offset diode near its zero temperature-coefficient
+       current.
+     - row ``vcm_range`` at every corner
+   * - 17
+     - One replica output sinking the whole reference current leaves its
+       controlled load 48 uA short at -40 C.
+     - minor
+     - The reference current is split: xm1 sources it into one output and
+       xm4 sinks as much from the other.
+     - rows ``gm_loop_error`` and the error amplifier margins at ss_cold

@@ -40,6 +40,40 @@ every corner (`cmfb`).
 on each output at tt. Folding them (10 fingers for the PMOS cascode, 4 for the
 NMOS cascode, shared drains) brought it to 49 fF (`cell`, `cout_ff`).
 
+## Gm loop
+
+**Reference current 36% low at ss_hot.** The first rext regulator was an
+NMOS source follower driven by a PMOS-input amplifier whose inputs sat at
+vref (0.18 V). The follower's gate needed vref plus one Vgs, which is above
+the highest output of a PMOS pair whose sources sit at vref plus one Vsg, so
+the amplifier ran out of range and rext settled at 0.134 V against 0.207 V
+at tt and 0.036 V at ss_hot (`gmloop`). The amplifier now drives an NMOS
+common-source device into the PMOS mirror's diode, xmr feeds rext from the
+mirror gate, and the input pair is a pfet_01v8 with its body on its sources.
+rext now sits within 0.4% of vref at every corner.
+
+**Gm 6.5% low at tt.** The reference mirror's master fed rext at 0.2 V while
+its outputs sat at vcm, so channel-length modulation at L = 1 left the
+injected current 6.4% short (`gmloop` operating point: 229.6 and 235.1 uA
+against 248.3 uA). The mirrors are now L = 4, and the widths of xm1, xm2 and
+xm4 are trimmed by 1.5%, 1.2% and -0.6% for their drain voltages, which
+holds the ratios within 0.1% at every corner but ss_hot.
+
+**Start-up took 8 us after a 1 us ramp.** With 28 pF on nbias the error
+amplifier's few microamperes slewed nbias at 0.16 V/us, and on the way up
+the replica outputs sat below the amplifier's input range (`startup`, tt,
+tail current still 2 uA at 4 us). A tail-density detector now drives a
+start-up device onto nctl until the tails carry about a quarter of their
+current, and the loop settles within 3 us at tt.
+
+**Loop gain 46 dB.** The symmetric error amplifier had about 2.5 Mohm at its
+output, so the loop gain was 46 dB at tt and 33 dB at ff_hot against the
+60 dB budget, and a longer output device only traded gain for crossover. Its
+output devices are now cascoded from local bias diodes, and a 10 kohm load
+between the replica outputs keeps the replica's output pole far above the
+crossover: 75 to 83 dB at tt and the cold corners, 60 dB at ff_hot
+(`gmloop`).
+
 ## Filter
 
 **Cut-off 318 MHz at code 0 and Q 40% high.** Node A carries three
