@@ -69,6 +69,18 @@ xsp sg ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.
 xsd sg nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail density, about 4 uA when on
 xsu vdd sg nctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* latch release
+* With nbias far too high the derived loads pull both replica outputs to
+* vdd, the error amplifier sees no difference and the loop can rest there.
+* kl rises when rn comes within about a threshold of vdd, and xk5 with xk6
+* then pulls nctl down; xk6 keeps it off while the tails are off at start-up.
+xk1 kh rn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; on at vcm even at ss_cold, off near vdd
+xk2 kh eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; about 0.5 uA
+xk3 kl kh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk4 kl eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; matches xk2
+xk5 nctl kl kd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk6 kd nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * dominant pole of the loop
 xcn vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=130 l=20 ad=37.7 as=37.7 pd=260.58 ps=260.58 ; about 20 pF beside the tails' gates
 
