@@ -14,9 +14,4 @@ xfw ap an outp outn cmfbb nbias pbias ncas pcas vdd vss ambgmc_ota k=1
 xcmb outp outn vcm cmfbb nbias vdd vss ambgmc_cmfb n=1
 xbb outp outn code0 code1 code2 code3 vdd vss ambgmc_bank wunit={wunit_bq3b}
 
-* routing between the cells, per side
-cwireap ap vss 10f
-cwirean an vss 10f
-cwirebp outp vss 10f
-cwirebn outn vss 10f
 .ends ambgmc_biquad3
