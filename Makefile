@@ -4,7 +4,7 @@ CONFIG := signoff/ambgmc.toml
 BENCHES := ac tempco thd noise supply step eye cmfb startup cell
 PYTHON ?= python3
 
-.PHONY: all tt test signoff clean $(addprefix tt-,$(BENCHES))
+.PHONY: all tt test signoff clean layout $(addprefix tt-,$(BENCHES))
 
 all: tt
 
@@ -19,6 +19,14 @@ $(addprefix tt-,$(BENCHES)): tt-%:
 
 test:
 	$(PYTHON) -m pytest tests
+
+# Draw biquad 3, and write its LVS reference without the cells' wire estimates
+layout:
+	$(PYTHON_EXE) layout/ambgmc_biquad3.py
+	mkdir -p build/lvs
+	for cell in ambgmc_ota ambgmc_cmfb ambgmc_bank; do \
+	  grep -v '^cwire' cells/$$cell.spice > build/lvs/$$cell.spice; \
+	done
 
 signoff:
 	signoff run $(CONFIG)
