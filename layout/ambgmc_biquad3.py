@@ -174,7 +174,7 @@ def folded(devices, name, width_max, parts=1, mirror=False):
     return strips
 
 
-def centroid(devices, first, second, units, drain_ends=False):
+def centroid(devices, first, second, units, drain_ends=False, split=False):
     """Two devices on one common source, fingers in ABBA order."""
     a, b = devices[first], devices[second]
     if a["s"] != b["s"] or a["l"] != b["l"] or a["w"] != b["w"]:
@@ -195,10 +195,14 @@ def centroid(devices, first, second, units, drain_ends=False):
             gates += [pick[key]["g"]] * 2
             regions += [pick[key]["d"], a["s"]]
         fingers = 2 * units
-    return [{
-        "model": a["model"], "l": a["l"], "w": snap(a["w"] / fingers),
-        "gates": gates, "regions": regions, "dummies": False,
-    }]
+    strip = {"model": a["model"], "l": a["l"], "w": snap(a["w"] / fingers), "dummies": False}
+    if not split:
+        return [dict(strip, gates=gates, regions=regions)]
+
+    # halves placed either side of another strip keep the common centroid
+    half = len(gates) // 2
+    return [dict(strip, gates=gates[:half], regions=regions[:half + 1]),
+            dict(strip, gates=gates[half:], regions=regions[half:])]
 
 
 def varactors(devices, bank, bit):
@@ -220,13 +224,15 @@ def varactors(devices, bank, bit):
 class Row:
     """Strips side by side, gate tracks below them and region tracks above."""
 
-    def __init__(self, strips, gate_tracks, region_tracks, strap=False, gap=STRIP_GAP):
+    def __init__(self, name, strips, gate_tracks, region_tracks, strap=False, gap=STRIP_GAP, reach=None):
+        self.name = name
+        self.reach = reach
         self.strips = strips
         self.gate_tracks = gate_tracks
         self.region_tracks = region_tracks
         self.strap = strap
-        self.gap = gap
-        self.width = sum(strip_width(s) for s in strips) + gap * (len(strips) - 1)
+        self.gaps = gap if isinstance(gap, list) else [gap] * (len(strips) - 1)
+        self.width = sum(strip_width(s) for s in strips) + sum(self.gaps)
         self.diff_height = max(s["w"] for s in strips)
         self.kind, self.lvt = flavour(strips[0]["model"])
         self.height = (TAP_BAND + TRACK_PITCH * len(gate_tracks) + 0.4 + HEAD_HEIGHT + HEAD_GAP
@@ -239,7 +245,7 @@ def strip_width(strip):
 
 
 def track_nets(spec):
-    return spec.split("|")
+    return [net for net in spec.split("|") if net]
 
 
 def draw_row(canvas, row, x_center, y0, tracks):
@@ -258,9 +264,9 @@ def draw_row(canvas, row, x_center, y0, tracks):
             region_y[net] = yt + 0.6 + 0.4 + TRACK_PITCH * i
 
     x = snap(x_center - row.width / 2)
-    for strip in row.strips:
-        x = draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, row.strap)
-        x += row.gap
+    for strip, gap in zip(row.strips, row.gaps + [0.0]):
+        x = draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, row.strap, row.reach)
+        x += gap
 
     # implants and threshold adjust over the whole row
     x0, x1 = x_center - row.width / 2, x_center + row.width / 2
@@ -272,7 +278,7 @@ def draw_row(canvas, row, x_center, y0, tracks):
             "diff": (x0, yb, x1, yt)}
 
 
-def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, strap):
+def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, strap, reach):
     length, width = strip["l"], strip["w"]
     yt = yb + width
     x_end = x + strip_width(strip)
@@ -305,8 +311,10 @@ def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, stra
         li_low = min(first - 0.08, yb + width / 2 - 0.17)
         li_high = max(first + span + 0.08, yb + width / 2 + 0.17)
         canvas.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
-        mcons = max(1, int((li_high - li_low - CONTACT) / 0.36 + 1e-9) + 1)
-        mcon_first = snap((li_low + li_high) / 2 - 0.18 * (mcons - 1))
+        # metal over the upper part only where li may carry the finger's current
+        mcon_low = li_low if reach is None else max(li_low, li_high - reach)
+        mcons = max(1, int((li_high - mcon_low - CONTACT) / 0.36 + 1e-9) + 1)
+        mcon_first = snap((mcon_low + li_high) / 2 - 0.18 * (mcons - 1))
         for k in range(mcons):
             canvas.square("mcon", centre, mcon_first + 0.36 * k, CONTACT)
         track = region_y[net]
@@ -387,7 +395,7 @@ class Slice:
         self.trunks = trunks
         self.ports = ports
         rows = below + above
-        trunk_span = max(abs(x) for _, x in trunks) + TRUNK
+        trunk_span = max(abs(x) for _, x, _ in trunks) + TRUNK
         self.width = snap(max([r.width for r in rows] + [2 * trunk_span]) + 2 * (RING_MARGIN + RING))
         self.height_below = sum(r.height for r in below) + 2 * (RING_MARGIN + RING)
         self.height_above = sum(r.height for r in above) + 2 * (RING_MARGIN + RING)
@@ -439,9 +447,11 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
     ring_top = bus_low
     ring_bottom = ring_top - block.height_below
     y = ring_bottom + RING + RING_MARGIN
+    spans = {}
     for row in block.below:
         draw_row(canvas, row, centre, y, tracks)
         tap_band(canvas, x0, x1, y, "p")
+        spans[row.name] = (y, y + row.height)
         y += row.height
     ring(canvas, x0, ring_bottom, x1, ring_top, "p")
 
@@ -451,21 +461,22 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
     for row in block.above:
         draw_row(canvas, row, centre, y, tracks)
         tap_band(canvas, x0, x1, y, "n")
+        spans[row.name] = (y, y + row.height)
         y += row.height
     ring_high = ring_low + block.height_above
     ring(canvas, x0, ring_low, x1, ring_high, "n")
 
     # trunks between the rows, the rings and the bus
     rings = {"vss": ring_top - RING / 2, "vdd": ring_low + RING / 2}
-    for net, offset in block.trunks:
+    for net, offset, rows in block.trunks:
         x = snap(centre + offset)
-        ys = tracks.heights(net)
+        ys = [y for y in tracks.heights(net) if any(spans[r][0] < y < spans[r][1] for r in rows if r in spans)]
         for y in ys:
             tracks.connect(y, net, x)
-        if net in bus_y:
+        if net in bus_y and "bus" in rows:
             ys.append(bus_y[net])
             tracks.connect(bus_y[net], net, x, scope=None)
-        if net in rings:
+        if net in rings and "ring" in rows:
             canvas.via1(x, rings[net])
             ys.append(rings[net])
         if len(ys) < 2:
@@ -478,9 +489,9 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
 
 def mirrored(pairs, start=0.6):
     trunks = []
-    for i, (left, right) in enumerate(pairs):
+    for i, (left, right, rows) in enumerate(pairs):
         offset = start + TRUNK_PITCH * i
-        trunks += [(left, -offset), (right, offset)]
+        trunks += [(left, -offset, rows), (right, offset, rows)]
     return trunks
 
 
@@ -490,38 +501,54 @@ def ota(devices, inst):
     def d(name):
         return devices["%s.%s" % (inst, name)]
 
+    def dev(name):
+        return "%s.%s" % (inst, name)
+
     nets = {
         "dn": d("xm1")["d"], "dp": d("xm2")["d"], "tm": d("xm1")["s"], "ta": d("xa1")["s"],
         "inp": d("xm1")["g"], "inn": d("xm2")["g"], "outn": d("xc1")["d"], "outp": d("xc2")["d"],
-        "lp": d("xl1")["d"], "ln": d("xl2")["d"], "cmfb": d("xl3")["g"],
+        "lp": d("xl1")["d"], "ln": d("xl2")["d"], "cmfb": d("xl3")["g"], "": "",
         "nbias": "nbias", "pbias": "pbias", "ncas": "ncas", "pcas": "pcas", "vdd": "vdd", "vss": "vss",
     }
 
     def tracks(*specs):
         return ["|".join(nets[part] for part in spec.split("|")) for spec in specs]
 
-    def dev(name):
-        return "%s.%s" % (inst, name)
-
-    width = d("xm1")["w"]
-    units = 2 * max(1, math.ceil(width / 16.0))
-    tail = Row(folded(devices, dev("xt2"), 6.0, parts=2)[:1] + folded(devices, dev("xt1"), 6.0)
-               + folded(devices, dev("xt2"), 6.0, parts=2)[1:],
-               tracks("nbias"), tracks("vss", "tm", "ta"))
-    quad = Row(centroid(devices, dev("xa1"), dev("xa2"), units), tracks("inp", "inn"), tracks("ta", "dn", "dp"))
-    pair = Row(centroid(devices, dev("xm1"), dev("xm2"), units), tracks("inp", "inn"), tracks("tm", "dn", "dp"))
-    cascode = Row(folded(devices, dev("xc1"), 6.0) + folded(devices, dev("xc2"), 6.0, mirror=True),
-                  tracks("ncas"), tracks("dn|dp", "outn|outp"))
-    pcascode = Row(folded(devices, dev("xq2"), 6.0) + folded(devices, dev("xq1"), 6.0, mirror=True),
-                   tracks("pcas"), tracks("outn|outp", "ln|lp"))
-    load = Row(folded(devices, dev("xl2"), 6.0) + folded(devices, dev("xl4"), 6.0)
-               + folded(devices, dev("xl3"), 6.0, mirror=True) + folded(devices, dev("xl1"), 6.0, mirror=True),
-               tracks("pbias", "cmfb"), tracks("vdd", "ln|lp"))
-    trunks = mirrored([(nets[a], nets[b]) for a, b in [
-        ("outn", "outp"), ("dn", "dp"), ("inp", "inn"), ("ln", "lp"), ("tm", "tm"), ("ta", "ta"),
-        ("vss", "vss"), ("nbias", "nbias"), ("ncas", "ncas"), ("pcas", "pcas"), ("pbias", "pbias"),
-        ("cmfb", "cmfb"), ("vdd", "vdd")]])
-    return Slice(inst, [tail, quad, pair, cascode], [pcascode, load], trunks, nets)
+    # the quad's pair split around the main pair, both in common centroid
+    units = 2 * max(1, math.ceil(d("xm1")["w"] / 16.0))
+    quad = centroid(devices, dev("xa1"), dev("xa2"), units, split=True)
+    main = centroid(devices, dev("xm1"), dev("xm2"), units)
+    xt2 = folded(devices, dev("xt2"), 6.0, parts=2)
+    rows_below = [
+        Row("tail", xt2[:1] + folded(devices, dev("xt1"), 6.0) + xt2[1:],
+            tracks("nbias"), tracks("vss", "tm", "ta"), reach=1.2),
+        Row("pair", quad[:1] + main + quad[1:], tracks("inp", "", "inn"), tracks("ta", "tm", "dn", "", "dp")),
+        Row("cascode", folded(devices, dev("xc1"), 6.0) + folded(devices, dev("xc2"), 6.0, mirror=True),
+            tracks("ncas"), tracks("dn|dp", "outn|outp"), reach=1.2),
+    ]
+    rows_above = [
+        Row("pcascode", folded(devices, dev("xq2"), 6.0) + folded(devices, dev("xq1"), 6.0, mirror=True),
+            tracks("pcas"), tracks("outn|outp", "ln|lp"), reach=1.2),
+        Row("load", folded(devices, dev("xl2"), 6.0) + folded(devices, dev("xl4"), 6.0)
+            + folded(devices, dev("xl3"), 6.0, mirror=True) + folded(devices, dev("xl1"), 6.0, mirror=True),
+            tracks("pbias", "cmfb"), tracks("vdd", "ln|lp"), reach=1.2),
+    ]
+    # single nets nearest the axis, so the two sides of a pair lie far apart
+    trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in [
+        ("tm", "tm", ("tail", "pair")),
+        ("ta", "ta", ("tail", "pair")),
+        ("vss", "vss", ("tail", "ring", "bus")),
+        ("nbias", "nbias", ("tail", "bus")),
+        ("ncas", "ncas", ("cascode", "bus")),
+        ("outn", "outp", ("cascode", "pcascode", "bus")),
+        ("dn", "dp", ("pair", "cascode")),
+        ("pcas", "pcas", ("pcascode", "bus")),
+        ("inp", "inn", ("pair", "bus")),
+        ("pbias", "pbias", ("load", "bus")),
+        ("ln", "lp", ("pcascode", "load")),
+        ("cmfb", "cmfb", ("load", "bus")),
+        ("vdd", "vdd", ("load", "ring", "bus"))]])
+    return Slice(inst, rows_below, rows_above, trunks, nets)
 
 
 def cmfb(devices, inst):
@@ -533,24 +560,33 @@ def cmfb(devices, inst):
 
     nets = {
         "outp": d("xa1")["g"], "outn": d("xb1")["g"], "vcm": d("xa2")["g"], "cmfb": d("xa2")["d"],
-        "sense": d("xa1")["d"], "sa": d("xa1")["s"], "sb": d("xb1")["s"],
+        "sense": d("xa1")["d"], "sa": d("xa1")["s"], "sb": d("xb1")["s"], "": "",
         "nbias": "nbias", "vdd": "vdd", "vss": "vss",
     }
 
     def tracks(*specs):
         return ["|".join(nets[part] for part in spec.split("|")) for spec in specs]
 
-    tail = Row(folded(devices, dev("xta"), 5.0) + folded(devices, dev("xtb"), 5.0, mirror=True),
-               tracks("nbias"), tracks("vss", "sa|sb"))
-    pair = Row(centroid(devices, dev("xa1"), dev("xa2"), 2, drain_ends=True)
-               + centroid(devices, dev("xb1"), dev("xb2"), 2, drain_ends=True),
-               tracks("outp|outn", "vcm"), tracks("sa|sb", "sense", "cmfb"))
-    diode = Row(folded(devices, dev("xds"), 5.0) + folded(devices, dev("xdc"), 5.0, mirror=True),
-                tracks("sense|cmfb"), tracks("vdd", "sense|cmfb"))
-    trunks = mirrored([(nets[a], nets[b]) for a, b in [
-        ("sa", "sb"), ("sense", "cmfb"), ("outp", "outn"), ("vcm", "vcm"), ("nbias", "nbias"),
-        ("vss", "vss"), ("vdd", "vdd")]])
-    return Slice(inst, [tail, pair], [diode], trunks, nets)
+    rows_below = [
+        Row("tail", folded(devices, dev("xta"), 5.0) + folded(devices, dev("xtb"), 5.0, mirror=True),
+            tracks("nbias"), tracks("vss", "sa|sb"), reach=1.2),
+        Row("pair", centroid(devices, dev("xa1"), dev("xa2"), 2, drain_ends=True)
+            + centroid(devices, dev("xb1"), dev("xb2"), 2, drain_ends=True),
+            tracks("outp|outn", "vcm"), tracks("sa|sb", "sense", "cmfb")),
+    ]
+    rows_above = [
+        Row("diode", folded(devices, dev("xds"), 5.0) + folded(devices, dev("xdc"), 5.0, mirror=True),
+            tracks("sense|cmfb"), tracks("vdd", "sense|cmfb"), reach=1.2),
+    ]
+    trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in [
+        ("vcm", "vcm", ("pair", "bus")),
+        ("nbias", "nbias", ("tail", "bus")),
+        ("vss", "vss", ("tail", "ring", "bus")),
+        ("sa", "sb", ("tail", "pair")),
+        ("sense", "cmfb", ("pair", "diode", "bus")),
+        ("vdd", "vdd", ("diode", "ring", "bus")),
+        ("outp", "outn", ("pair", "bus"))]])
+    return Slice(inst, rows_below, rows_above, trunks, nets)
 
 
 def bank(devices, inst):
@@ -562,31 +598,36 @@ def bank(devices, inst):
     codes = [d("xd%dn" % k)["g"] for k in range(4)]
     rows = []
     for k in (3, 2, 1, 0):
-        rows.append(Row(varactors(devices, inst, k), [p, n], [bits[k]], strap=True))
+        rows.append(Row("bit%d" % k, varactors(devices, inst, k), [p, "", n], [bits[k]], strap=True))
 
-    # inverters driving sd, their trunks over them
-    spacing = 3.0
-    gap = spacing - strip_width(folded(devices, "%s.xd0n" % inst, 9.0)[0])
+    # inverters driving sd, between the trunks of the two sides
     drivers_n, drivers_p = [], []
     for k in range(4):
         drivers_n += folded(devices, "%s.xd%dn" % (inst, k), 9.0, mirror=True)
         drivers_p += folded(devices, "%s.xd%dp" % (inst, k), 9.0, mirror=True)
-    lower = Row(drivers_n, ["|".join(codes)], ["vss", "|".join(bits)], gap=gap)
-    upper = Row(drivers_p, ["|".join(codes)], ["vdd", "|".join(bits)], gap=gap)
+    place = [-4.5, -1.5, 1.5, 4.5]
+    gaps = [place[k + 1] - place[k] - strip_width(drivers_n[k]) for k in range(3)]
+    lower = Row("lower", drivers_n, ["|".join(codes)], ["vss", "|".join(bits)], gap=gaps)
+    upper = Row("upper", drivers_p, ["|".join(codes)], ["vdd", "|".join(bits)], gap=gaps)
+    varactor_rows = tuple(r.name for r in rows)
     trunks = []
     for k in range(4):
-        middle = (k - 1.5) * spacing
-        trunks += [(bits[k], middle - 0.6), (codes[k], middle + 0.6)]
+        trunks += [(bits[k], place[k] - 0.6, ("bit%d" % k, "lower", "upper")),
+                   (codes[k], place[k] + 0.6, ("lower", "upper", "bus"))]
+    trunks += [(p, -6.3, varactor_rows + ("bus",)), (n, 6.3, varactor_rows + ("bus",))]
     edge = max(r.width for r in rows) / 2 - 1.0
-    trunks += [(p, -edge), (n, edge), ("vss", -edge + TRUNK_PITCH), ("vss", edge - TRUNK_PITCH),
-               ("vdd", -edge + 2 * TRUNK_PITCH), ("vdd", edge - 2 * TRUNK_PITCH)]
+    trunks += [("vss", -edge, ("lower", "ring", "bus")), ("vss", edge, ("lower", "ring", "bus")),
+               ("vdd", -edge + TRUNK_PITCH, ("upper", "ring", "bus")),
+               ("vdd", edge - TRUNK_PITCH, ("upper", "ring", "bus"))]
     return Slice(inst, rows + [lower], [upper], trunks, {})
 
 
 # ---------------------------------------------------------------- top
 
-BUS = ["vss", "code0", "code1", "code2", "code3", "vcm", "nbias", "ncas", "inp", "inn",
-       "ap", "an", "outp", "outn", "cmfba", "cmfbb", "pcas", "pbias", "vdd"]
+# Quiet lines sit between the two sides of every differential pair, to keep
+# the pair's coupling, which counts twice for the differential signal, low.
+BUS = ["vss", "code0", "code1", "inp", "code2", "inn", "code3", "ap", "nbias", "an", "ncas",
+       "outp", "pcas", "outn", "pbias", "cmfba", "vcm", "cmfbb", "vdd"]
 PORTS = ["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3",
          "vcm", "nbias", "pbias", "ncas", "pcas", "vdd", "vss"]
 ORDER = ["xba", "xcma", "xq", "xv2i", "xfb", "xfw", "xcmb", "xbb"]
@@ -610,7 +651,7 @@ def main():
     bus_y, y = {}, 0.0
     for net in BUS:
         width = POWER_TRACK if net in ("vdd", "vss") else TRACK
-        y += width / 2 + 0.5
+        y += width / 2 + 0.7
         bus_y[net] = y
         y += width / 2
     bus_high = y + 1.0
