@@ -469,6 +469,8 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
     # trunks between the rows, the rings and the bus
     rings = {"vss": ring_top - RING / 2, "vdd": ring_low + RING / 2}
     for net, offset, rows in block.trunks:
+        if not rows:
+            continue
         x = snap(centre + offset)
         ys = [y for y in tracks.heights(net) if any(spans[r][0] < y < spans[r][1] for r in rows if r in spans)]
         for y in ys:
@@ -534,16 +536,19 @@ def ota(devices, inst):
             tracks("pbias", "cmfb"), tracks("vdd", "ln|lp"), reach=1.2),
     ]
     # single nets nearest the axis, so the two sides of a pair lie far apart
+    crossed = nets["inp"] == nets["outn"] and nets["inn"] == nets["outp"]
+    outputs = ("cascode", "pcascode", "bus") + (("pair",) if crossed else ())
+    inputs = () if crossed else ("pair", "bus")
     trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in [
         ("tm", "tm", ("tail", "pair")),
         ("ta", "ta", ("tail", "pair")),
         ("vss", "vss", ("tail", "ring", "bus")),
         ("nbias", "nbias", ("tail", "bus")),
         ("ncas", "ncas", ("cascode", "bus")),
-        ("outn", "outp", ("cascode", "pcascode", "bus")),
+        ("outn", "outp", outputs),
         ("dn", "dp", ("pair", "cascode")),
         ("pcas", "pcas", ("pcascode", "bus")),
-        ("inp", "inn", ("pair", "bus")),
+        ("inp", "inn", inputs),
         ("pbias", "pbias", ("load", "bus")),
         ("ln", "lp", ("pcascode", "load")),
         ("cmfb", "cmfb", ("load", "bus")),
@@ -628,6 +633,7 @@ def bank(devices, inst):
 # the pair's coupling, which counts twice for the differential signal, low.
 BUS = ["vss", "code0", "code1", "inp", "code2", "inn", "code3", "ap", "nbias", "an", "ncas",
        "outp", "pcas", "outn", "pbias", "cmfba", "vcm", "cmfbb", "vdd"]
+MATCHED = ["ap", "an", "outp", "outn"]
 PORTS = ["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3",
          "vcm", "nbias", "pbias", "ncas", "pcas", "vdd", "vss"]
 ORDER = ["xba", "xcma", "xq", "xv2i", "xfb", "xfw", "xcmb", "xbb"]
@@ -667,6 +673,13 @@ def main():
         print("layout: %s drawn, %.1f um wide" % (block.name, block.width))
         x += block.width + SLICE_GAP
     right = x - SLICE_GAP
+
+    # Both node pairs run the same length of bus, so the fixed wiring load
+    # of node B follows that of node A as closely as the placement allows.
+    ends = [x for net in MATCHED for x in tracks.points[(None, round(bus_y[net], 4), net)]]
+    for net in MATCHED:
+        tracks.connect(bus_y[net], net, min(ends), scope=None)
+        tracks.connect(bus_y[net], net, max(ends), scope=None)
 
     for net, y in bus_y.items():
         if net in ("vdd", "vss"):
