@@ -46,7 +46,7 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-# ---------------------------------------------------------------- netlists
+# cell netlists
 
 def read_netlists():
     params = {}
@@ -110,7 +110,7 @@ def flatten(params, subckts):
     return devices
 
 
-# ---------------------------------------------------------------- drawing
+# shapes on the kit layers
 
 class Canvas:
     def __init__(self):
@@ -144,7 +144,7 @@ class Canvas:
         self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-# ---------------------------------------------------------------- folding
+# fingers
 
 def flavour(model):
     return {
@@ -169,7 +169,7 @@ def folded(devices, name, width_max, parts=1, mirror=False):
     for _ in range(parts):
         strips.append({
             "model": device["model"], "l": device["l"], "w": snap(width / fingers),
-            "gates": [device["g"]] * fingers, "regions": list(regions), "dummies": False,
+            "gates": [device["g"]] * fingers, "regions": list(regions),
         })
     return strips
 
@@ -195,7 +195,7 @@ def centroid(devices, first, second, units, drain_ends=False, split=False):
             gates += [pick[key]["g"]] * 2
             regions += [pick[key]["d"], a["s"]]
         fingers = 2 * units
-    strip = {"model": a["model"], "l": a["l"], "w": snap(a["w"] / fingers), "dummies": False}
+    strip = {"model": a["model"], "l": a["l"], "w": snap(a["w"] / fingers)}
     if not split:
         return [dict(strip, gates=gates, regions=regions)]
 
@@ -215,11 +215,11 @@ def varactors(devices, bank, bit):
     gates = [None] + [pick[key] for key in order] + [None]
     return [{
         "model": p["model"], "l": p["l"], "w": snap(p["w"] / fingers),
-        "gates": gates, "regions": [p["d"]] * (len(gates) + 1), "dummies": True,
+        "gates": gates, "regions": [p["d"]] * (len(gates) + 1),
     }]
 
 
-# ---------------------------------------------------------------- rows
+# rows and their channels
 
 class Row:
     """Strips side by side, gate tracks below them and region tracks above."""
@@ -268,14 +268,12 @@ def draw_row(canvas, row, x_center, y0, tracks):
         x = draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, row.strap, row.reach)
         x += gap
 
-    # implants and threshold adjust over the whole row
+    # cover the whole row with its implant and threshold adjust
     x0, x1 = x_center - row.width / 2, x_center + row.width / 2
     implant = "nsdm" if row.kind == "n" else "psdm"
     canvas.box(implant, x0 - 0.2, yb - 0.2, x1 + 0.2, yt + 0.2)
     if row.lvt:
         canvas.box("lvtn", x0 - 0.2, yb - 0.2, x1 + 0.2, yt + 0.2)
-    return {"x0": x0 - 0.5, "x1": x1 + 0.5, "y0": y0, "y1": y0 + row.height,
-            "diff": (x0, yb, x1, yt)}
 
 
 def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, strap, reach):
@@ -284,7 +282,7 @@ def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, stra
     x_end = x + strip_width(strip)
     canvas.box("diff", x, yb, x_end, yt)
 
-    # region centres and gate centres along the strip
+    # place the regions and gates along the strip
     regions, gates = [], []
     cursor = x
     for i, net in enumerate(strip["regions"]):
@@ -301,7 +299,7 @@ def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, stra
             gates.append((cursor + length / 2, strip["gates"][i]))
             cursor += length
 
-    # diffusion contacts, each region strapped up to its track
+    # contact each region and strap it up to its track
     count = max(1, int((width - 0.12 - CONTACT) / 0.34 + 1e-9) + 1)
     span = CONTACT + 0.34 * (count - 1)
     first = snap(yb + (width - span) / 2)
@@ -311,7 +309,9 @@ def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, stra
         li_low = min(first - 0.08, yb + width / 2 - 0.17)
         li_high = max(first + span + 0.08, yb + width / 2 + 0.17)
         canvas.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
-        # metal over the upper part only where li may carry the finger's current
+        # Strap only the upper part in metal where the row allows it. li carries
+        # the rest of the finger's current, which keeps drain and source metal
+        # from running side by side over the whole finger.
         mcon_low = li_low if reach is None else max(li_low, li_high - reach)
         mcons = max(1, int((li_high - mcon_low - CONTACT) / 0.36 + 1e-9) + 1)
         mcon_first = snap((mcon_low + li_high) / 2 - 0.18 * (mcons - 1))
@@ -324,7 +324,7 @@ def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, stra
     if strap:
         canvas.box("met1", regions[0][0] - STRIPE / 2, yt + 0.25, regions[-1][0] + STRIPE / 2, yt + 0.55)
 
-    # gate fingers with their heads, dummies tied to the outer region in li
+    # draw the gates with their heads, and tie each dummy to its outer region in li
     head_top = head_bottom + HEAD_HEIGHT
     contact_y = head_bottom + HEAD_HEIGHT / 2
     head = max(length, HEAD_WIDTH)
@@ -350,7 +350,7 @@ def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, stra
     return x_end
 
 
-# ---------------------------------------------------------------- tracks
+# channel tracks
 
 class Tracks:
     """Met2 track segments, one per block, net and track height."""
@@ -383,17 +383,16 @@ class Tracks:
                     raise SystemExit("layout: %s and %s overlap on the track at %.2f" % (first, second, y))
 
 
-# ---------------------------------------------------------------- slices
+# blocks
 
 class Slice:
     """One block: rows below the bus in a p-tap ring, rows above it in n-well."""
 
-    def __init__(self, name, below, above, trunks, ports):
+    def __init__(self, name, below, above, trunks):
         self.name = name
         self.below = below
         self.above = above
         self.trunks = trunks
-        self.ports = ports
         rows = below + above
         trunk_span = max(abs(x) for _, x, _ in trunks) + TRUNK
         self.width = snap(max([r.width for r in rows] + [2 * trunk_span]) + 2 * (RING_MARGIN + RING))
@@ -402,7 +401,7 @@ class Slice:
 
 
 def ring(canvas, x0, y0, x1, y1, kind):
-    tap, implant = ("psdm", "psdm") if kind == "p" else ("nsdm", "nsdm")
+    implant = "psdm" if kind == "p" else "nsdm"
     canvas.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + RING + 0.125)
     canvas.box(implant, x0 - 0.125, y1 - RING - 0.125, x1 + 0.125, y1 + 0.125)
     canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + RING + 0.125, y1 + 0.125)
@@ -443,7 +442,7 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
     centre = snap(x0 + block.width / 2)
     x1 = x0 + block.width
 
-    # rows below the bus, top row nearest the bus
+    # draw the rows below the bus, the last one nearest to it
     ring_top = bus_low
     ring_bottom = ring_top - block.height_below
     y = ring_bottom + RING + RING_MARGIN
@@ -455,7 +454,7 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
         y += row.height
     ring(canvas, x0, ring_bottom, x1, ring_top, "p")
 
-    # rows above the bus in the n-well
+    # draw the rows above the bus, in the n-well
     ring_low = bus_high
     y = ring_low + RING + RING_MARGIN
     for row in block.above:
@@ -466,7 +465,7 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
     ring_high = ring_low + block.height_above
     ring(canvas, x0, ring_low, x1, ring_high, "n")
 
-    # trunks between the rows, the rings and the bus
+    # join the rows, the rings and the bus with met3 trunks
     rings = {"vss": ring_top - RING / 2, "vdd": ring_low + RING / 2}
     for net, offset, rows in block.trunks:
         if not rows:
@@ -497,7 +496,7 @@ def mirrored(pairs, start=0.6):
     return trunks
 
 
-# ---------------------------------------------------------------- blocks
+# cells of the biquad
 
 def ota(devices, inst):
     def d(name):
@@ -553,7 +552,7 @@ def ota(devices, inst):
         ("ln", "lp", ("pcascode", "load")),
         ("cmfb", "cmfb", ("load", "bus")),
         ("vdd", "vdd", ("load", "ring", "bus"))]])
-    return Slice(inst, rows_below, rows_above, trunks, nets)
+    return Slice(inst, rows_below, rows_above, trunks)
 
 
 def cmfb(devices, inst):
@@ -591,7 +590,7 @@ def cmfb(devices, inst):
         ("sense", "cmfb", ("pair", "diode", "bus")),
         ("vdd", "vdd", ("diode", "ring", "bus")),
         ("outp", "outn", ("pair", "bus"))]])
-    return Slice(inst, rows_below, rows_above, trunks, nets)
+    return Slice(inst, rows_below, rows_above, trunks)
 
 
 def bank(devices, inst):
@@ -624,18 +623,16 @@ def bank(devices, inst):
     trunks += [("vss", -edge, ("lower", "ring", "bus")), ("vss", edge, ("lower", "ring", "bus")),
                ("vdd", -edge + TRUNK_PITCH, ("upper", "ring", "bus")),
                ("vdd", edge - TRUNK_PITCH, ("upper", "ring", "bus"))]
-    return Slice(inst, rows + [lower], [upper], trunks, {})
+    return Slice(inst, rows + [lower], [upper], trunks)
 
 
-# ---------------------------------------------------------------- top
+# top cell
 
 # Quiet lines sit between the two sides of every differential pair, to keep
 # the pair's coupling, which counts twice for the differential signal, low.
 BUS = ["vss", "code0", "code1", "inp", "code2", "inn", "code3", "ap", "nbias", "an", "ncas",
        "outp", "pcas", "outn", "pbias", "cmfba", "vcm", "cmfbb", "vdd"]
 MATCHED = ["ap", "an", "outp", "outn"]
-PORTS = ["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3",
-         "vcm", "nbias", "pbias", "ncas", "pcas", "vdd", "vss"]
 ORDER = ["xba", "xcma", "xq", "xv2i", "xfb", "xfw", "xcmb", "xbb"]
 
 
@@ -653,7 +650,7 @@ def main():
     canvas = Canvas()
     tracks = Tracks()
 
-    # bus between the n-channel and p-channel halves
+    # stack the bus lines between the n-channel and p-channel halves
     bus_y, y = {}, 0.0
     for net in BUS:
         width = POWER_TRACK if net in ("vdd", "vss") else TRACK
@@ -663,7 +660,7 @@ def main():
     bus_high = y + 1.0
     bus_low = -1.0
 
-    # slices left to right
+    # place the blocks left to right
     x = 0.0
     bottom, top = 0.0, 0.0
     for block in blocks:
@@ -686,12 +683,14 @@ def main():
             tracks.widths[(None, round(y, 4), net)] = POWER_TRACK
     tracks.draw(canvas)
 
-    # n-well over every p-channel half
+    # cover every p-channel half with one n-well
     canvas.box("nwell", -0.4, bus_high - 0.4, right + 0.4, top + 0.4)
     canvas.box("boundary", -1.0, bottom - 1.0, right + 1.0, top + 1.0)
 
-    # port labels on the bus
-    for net in PORTS:
+    # label every port of the subcircuit on its bus line
+    for net in subckts[TOP]["ports"]:
+        if net not in bus_y:
+            raise SystemExit("layout: port %s has no line on the bus" % net)
         xs = tracks.points[(None, round(bus_y[net], 4), net)]
         canvas.label(net, min(xs), bus_y[net])
 

@@ -76,6 +76,47 @@ renamed.
 vcm pushed current into the vcm divider and raised vcm from 1.10 to 1.25 V.
 The bench sources are now referenced to ground.
 
+## Layout
+
+**Contacts off the manufacturing grid.** The first GDS had 266 licon and 552
+mcon spacing errors and contacts 0.175 um long (KLayout licon.2, ct.1_b,
+ct.2; Magic mcon.2). Centring a contact column in a finger of odd width put
+its centre on half the 5 nm grid, and each edge was then rounded on its own.
+Contact centres, row starts and block centres are now snapped before the
+edges are drawn.
+
+**Latch-up distance in the banks.** Magic's LU.2 found 94 n-diffusion
+points more than 15 um from a p-tap, in the middle of the widest varactor
+rows, where the guard ring was the only tap. Every row now has a tap strip
+below it, joined to the ring at both ends.
+
+**LVS refused the cells' wire estimates.** With the `cwire*` lines of
+biquad 3 removed, the check still found the ideal capacitors inside
+`ambgmc_ota` (dp, dn, tm) and `ambgmc_bank` (p, n) and failed. Their values
+do not matter, only their presence. `make layout` now writes the LVS
+reference of the drawn block in `build/lvs/`, a copy of the three leaf cells
+without their `cwire*` lines, and the cells themselves keep the estimates for
+biquads 1 and 2 and the I2V.
+
+**Q of the drawn biquad 4% high.** The first extraction gave Q 1.067 at tt
+and 1.085 at ss_cold, and the pole moved from 269 to 226 MHz (`biquad`).
+Node A carried 177 fF of wiring against 97 fF on node B, so CA/CB rose by
+about 9%. Node A has five cell terminals against two on node B, it ran twice
+as far along the bus, and its two sides coupled by 32 fF, which counts twice
+for the differential signal. The two sides of each pair are now kept apart by
+quiet lines on the bus and by the trunk order, the output rows carry metal
+over the upper 1.2 um of each finger only, the damping cell reaches node A
+through its output trunks alone, and both node pairs run the full length of
+the bus. Node A now carries 159 fF and node B 106 fF, and Q reads 1.040 at
+tt, 1.057 at ss_cold and 1.047 at ff_cold (`biquad`). The remaining 2% can
+be trimmed out through the damping size on the extracted block.
+
+**Q low at the hot corners.** Q reads 0.949 at ss_hot and 0.940 at ff_hot
+on the extracted block, against 0.98 (`biquad`). The schematic gives 0.960
+and 0.945, so the layout is not the cause. The node B integrator gain falls
+at the hot corners (see "DC gain at the hot corners" below), and the same
+loss lowers Q.
+
 ## Open
 
 **Cut-off drift over temperature (temperature_drift).** At 1.8 V the unit
