@@ -112,10 +112,10 @@ tt, 1.057 at ss_cold and 1.047 at ff_cold (`biquad`). The remaining 2% can
 be trimmed out through the damping size on the extracted block.
 
 **Q low at the hot corners.** Q reads 0.942 at ss_hot and 0.933 at ff_hot
-on the extracted block, against 0.98 (`biquad`). The schematic gives 0.960
-and 0.945, so the layout is not the cause. The node B integrator gain falls
-at the hot corners (see "DC gain at the hot corners" below), and the same
-loss lowers Q.
+on the extracted block, against 0.98 (`biquad`). The schematic already gives
+0.960 and 0.945, and the drawn wiring takes off about 0.015 more. The node B
+integrator gain falls at the hot corners (see "DC gain at the hot corners"
+below), and the same loss lowers Q.
 
 ## Open
 
