@@ -42,6 +42,9 @@ enxn nxn 0 vcm 0 1
 * differential test current into node B, whose CMFB keeps its common mode
 inode bn bp dc 0 ac 0
 
+* damping ratios of the three biquads and the I2V's gm load, for the gain budget
+.csparam gain_weight={kq1+kq2+kq3+2}
+
 .control
 set num_threads=1
 echo "cell: operating point"
@@ -52,9 +55,13 @@ let vth_cmfb = @m.xcm.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
 let cmfb_margin_mv = 1000*(v(cmfb) - (v(vcm) - vth_cmfb + 0.1))
 set cmfb_margin_mv = "$&cmfb_margin_mv"
 
+let itail_ua = 1e6*(@m.xdut.xt1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xt2.msky130_fd_pr__nfet_01v8[id])
+set itail_ua = "$&itail_ua"
+
 * headroom of every device of the cell
+* The degeneration pair xk1, xk2 works in triode by design and is left out.
 let sat_margin_mv = 1
-foreach device xm1 xm2 xa1 xa2 xc1 xc2
+foreach device xm1 xm2 xc1 xc2
   let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if margin < sat_margin_mv
     let sat_margin_mv = margin
@@ -66,7 +73,7 @@ foreach device xt1 xt2
     let sat_margin_mv = margin
   end
 end
-foreach device xl1 xl2 xl3 xl4 xq1 xq2
+foreach device xl1 xl2 xl3 xl4 xq1 xq2 xb1 xb2 xbq1 xbq2
   let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   if margin < sat_margin_mv
     let sat_margin_mv = margin
@@ -92,6 +99,10 @@ ac lin 1 1k 1k
 let gout = real(2/(v(bp) - v(bn)))
 let a0 = $gm_ms/1000/gout
 set a0 = "$&a0"
+
+* Each biquad loses about k/A0 of its DC gain, and the I2V 2/A0.
+let gain_budget = gain_weight/$a0
+set gain_budget = "$&gain_budget"
 alter inode acmag=0
 
 echo "cell: output capacitance at 300 MHz"
@@ -101,6 +112,20 @@ let cout_ff = 1e15*imag(i(vsensep) - i(vsensen))/(2*pi*300e6)
 set cout_ff = "$&cout_ff"
 alter vout acmag=0
 alter vdiff acmag=1
+
+* The Gm loop holds its replica at 100 mV differential, so its Gm is the
+* chord over +/- 50 mV on each input.
+echo "cell: large-signal Gm at 100 mV differential"
+alter vdiff dc=0.1
+op
+let iplus = i(vsensen) - i(vsensep)
+set iplus = "$&iplus"
+alter vdiff dc=-0.1
+op
+let iminus = i(vsensen) - i(vsensep)
+let gm_large_err_pct = 100*(($iplus - iminus)/0.2/($gm_ms/1000) - 1)
+set gm_large_err_pct = "$&gm_large_err_pct"
+alter vdiff dc=0
 
 echo "cell: input common mode 0.1 V low and high"
 alter voff dc=-0.1
@@ -154,6 +179,7 @@ set gm_drift_pct = "$&gm_drift_pct"
 
 echo "gm_ms = $gm_ms"
 echo "a0 = $a0"
+echo "gain_budget = $gain_budget"
 echo "hd3_db = $hd3_db"
 echo "phase_deg = $phase_deg"
 echo "sat_margin_mv = $sat_margin_mv"
@@ -163,5 +189,7 @@ echo "gm_lowcm_ms = $gm_lowcm_ms"
 echo "gm_highcm_ms = $gm_highcm_ms"
 echo "cout_ff = $cout_ff"
 echo "gm_drift_pct = $gm_drift_pct"
+echo "gm_large_err_pct = $gm_large_err_pct"
+echo "itail_ua = $itail_ua"
 .endc
 .end

@@ -23,15 +23,15 @@ xp3 nbias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.0 l=2 ad=3.48 as=3.48 pd=2
 xn3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; tail density, one core current
 
 * load bias, cascoded replica
-xn6 pbias ncas pk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; holds xn4 near the diode drain voltage
+xn6 pbias vcm pk vss sky130_fd_pr__nfet_01v8_lvt w=3.56 l=0.25 ad=1.03 as=1.03 pd=7.7 ps=7.7 ; input pair density, holds xn4 at the tail drain voltage
 xn4 pk nbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; matches xn3
-xp4 pbias pcas pm vdd sky130_fd_pr__pfet_01v8_lvt w=22.9 l=0.5 ad=6.64 as=6.64 pd=46.38 ps=46.38 ; cascode density of the cell
-xp5 pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.8 l=0.7 ad=10.09 as=10.09 pd=70.18 ps=70.18 ; fixed load density of the cell
+xp4 pbias pcas pm vdd sky130_fd_pr__pfet_01v8_lvt w=41.77 l=0.6 ad=12.11 as=12.11 pd=84.12 ps=84.12 ; cascode density of the cell
+xp5 pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.9 l=1.0 ad=31.87 as=31.87 pd=220.38 ps=220.38 ; fixed load density of the cell
 
 * pmos cascode bias
 xn7 pcas ncas ck vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; holds xn5 near the diode drain voltage
 xn5 ck nbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; matches xn3
-xp6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; narrow, sets load Vsd above Vdsat
+xp6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; narrow, splits the stack headroom at ss_hot
 
 * common-mode and nmos cascode divider
 xr1 vdd ncas vss sky130_fd_pr__res_high_po w=0.35 l=7 ; ncas tap near 0.88 vdd
