@@ -5,6 +5,7 @@ ambgmc biquad 3 quality factor at code 7
 .include ../cells/ambgmc_cmfb.spice
 .include ../cells/ambgmc_bank.spice
 .include ../cells/ambgmc_bias.spice
+.include ../cells/ambgmc_gmloop.spice
 .include ../cells/ambgmc_biquad3.spice
 
 * supply
@@ -12,7 +13,9 @@ vdd vdd 0 {vdd}
 
 * bias
 rrext rext 0 2k
-xbias rext vcm nbias pbias ncas pcas vdd 0 ambgmc_bias
+cpad rext 0 2p
+xbias vcm vtop vbot vref nbias pbias ncas pcas ibias vdd 0 ambgmc_bias
+xloop rext vcm vtop vbot vref nbias nbias pbias ncas pcas ibias vdd 0 ambgmc_gmloop
 
 * source at vcm, 50 ohm per side
 vsig sig 0 dc 0 ac 1

@@ -23,7 +23,7 @@ xs3 ibias st ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 
 * load bias, cascoded replica
 xn6 pbias vcm pk vss sky130_fd_pr__nfet_01v8_lvt w=3.56 l=0.25 ad=1.03 as=1.03 pd=7.7 ps=7.7 ; input pair density, holds xn4 at the tail drain voltage
-xn4 pk nbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; one seventh of a unit cell's tail current
+xn4 pk nbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; an eighth of a unit cell's tails
 xp4 pbias pcas pm vdd sky130_fd_pr__pfet_01v8_lvt w=41.77 l=0.6 ad=12.11 as=12.11 pd=84.12 ps=84.12 ; cascode density of the cell
 xp5 pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.9 l=1.0 ad=31.87 as=31.87 pd=220.38 ps=220.38 ; fixed load density of the cell
 

@@ -72,12 +72,17 @@ xsu vdd sg nctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * latch release
 * With nbias far too high the derived loads pull both replica outputs to
 * vdd, the error amplifier sees no difference and the loop can rest there.
-* kl rises when rn comes within about a threshold of vdd, and xk5 with xk6
-* then pulls nctl down; xk6 keeps it off while the tails are off at start-up.
-xk1 kh rn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; on at vcm even at ss_cold, off near vdd
-xk2 kh eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; about 0.5 uA
+* rp rises only when Gm is too high, so pulling nctl down on a high rp acts
+* with the loop's own sign.
+* kh falls when xk1 at rp carries less than a quarter of xk1r at vcm, and
+* xk5 with xk6 then pull nctl down; xk6 keeps them off at start-up, when
+* the tails are off.
+xk1r kr vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference at vcm
+xk2r kr kr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk1 kh rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xk1r
+xk2 kh kr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; a quarter of xk2r
 xk3 kl kh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk4 kl eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; matches xk2
+xk4 kl eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; about 0.5 uA
 xk5 nctl kl kd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk6 kd nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
