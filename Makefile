@@ -25,7 +25,7 @@ define typical
 	if grep -q '^row .*, not measured' build/$(2).log; then \
 	  echo "tt: a bench could not run, see the rows not measured above"; exit 1; fi; \
 	case $$status in \
-	  0) echo "tt: every bench ran, every row met" ;; \
+	  0) echo "tt: every bench ran" ;; \
 	  1) grep -q '^row .*, missed' build/$(2).log || { echo "tt: signoff exit 1 without a missed row"; exit 1; }; \
 	     echo "tt: every bench ran, some rows missed" ;; \
 	  *) echo "tt: signoff exit $$status"; exit 1 ;; \
