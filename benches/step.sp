@@ -1,12 +1,13 @@
 ambgmc step response and code change
 .include ambgmc_fixture.spice
 
-* 300 mV differential step with a 50 ps edge at 5 ns
+* differential step of height amp from level base, 50 ps edge at 5 ns
 vstep amp 0 dc 0
+vbase base 0 dc 0
 vsigp sigp stepp dc 0 ac 0.5
 vsign sign stepn dc 0 ac -0.5
-bstepp stepp 0 v=v(amp)/2*min(max((time-5n)/50p, 0), 1)
-bstepn stepn 0 v=-v(amp)/2*min(max((time-5n)/50p, 0), 1)
+bstepp stepp 0 v=(v(base)+v(amp)*min(max((time-5n)/50p, 0), 1))/2
+bstepn stepn 0 v=-(v(base)+v(amp)*min(max((time-5n)/50p, 0), 1))/2
 
 .control
 set num_threads=1
@@ -51,11 +52,22 @@ alter vcode1 dc = $&bit1
 alter vcode2 dc = $&bit2
 alter vcode3 dc = $&bit3
 alter vstep dc = 0.3
-tran 10p 40n 0 20p
+tran 10p 100n 0 20p
 let vout = v(outp) - v(outn)
 wrdata step.txt vout
 echo 5e-9 > step_time.txt
 destroy all
+
+* step from -150 to +150 mV, the full swing of a 300 mVpp input
+* The step above holds the input at twice its nominal peak, where the cells
+* compress at the cold corners, so this one gives the in-range settling.
+setplot const
+alter vbase dc = -0.15
+tran 10p 50n 0 20p
+let vout = v(outp) - v(outn)
+wrdata step_centered.txt vout
+destroy all
+alter vbase dc = 0
 
 * change the code from 0 to 15 at 10 ns with no signal
 setplot const

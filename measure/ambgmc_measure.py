@@ -315,6 +315,39 @@ def overshoot_pct(t, v, t_step):
     return float((peak - final) / height * 100)
 
 
+def settling_ns(t, v, t_step, fraction=0.01):
+    t, v = _check_wave(t, v, min_points=3)
+    _check_event(t, t_step, "step time")
+    if not 0 < fraction < 1:
+        raise MeasureError("settling fraction must lie between 0 and 1")
+
+    # take levels before and after
+    initial = v[t < t_step][-1]
+    tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
+    if t[tail][0] <= t_step:
+        raise MeasureError("the step falls in the last 10% of the record, so no settled level is left")
+    final = v[tail].mean()
+    height = final - initial
+    if abs(height) <= 1e-6 * np.max(np.abs(v)):
+        raise MeasureError("no step: final level equals initial level")
+
+    # find last sample outside band
+    band = fraction * abs(height)
+    excess = np.abs(v - final) - band
+    outside = np.flatnonzero((t >= t_step) & (excess > 0))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if tail[last]:
+        raise MeasureError(
+            f"signal is outside {fraction * 100:.4g}% of the step in the last 10% of the record, so it never settles")
+
+    # interpolate entry into band
+    share = excess[last] / (excess[last] - excess[last + 1])
+    t_settled = t[last] + share * (t[last + 1] - t[last])
+    return float((t_settled - t_step) * 1e9)
+
+
 def recovery_ns(t, v, t_event, band):
     t, v = _check_wave(t, v, min_points=3)
     _check_event(t, t_event, "event time")

@@ -76,3 +76,18 @@ def write_wrdata(path, scale, value, scale_name="time", vector="vout"):
         header = f" {scale_name:<15} {vector:<15}"
         rows = [f" {x: .8e} {y: .8e}" for x, y in zip(scale, value)]
     path.write_text("\n".join([header] + rows) + "\n")
+
+
+def exponential_step(t, t_step, initial, final, tau):
+    # Single-pole step, which enters a band of fraction x about its final level at tau ln(1/x).
+    shape = 1 - np.exp(-np.clip(t - t_step, 0, None) / tau)
+    return initial + (final - initial) * shape
+
+
+def bessel_step(t, t_step, initial, final, corner, order=6):
+    # Take the step response from the residues of H(s)/s, so any time grid works.
+    b, a = bessel_coefficients(corner, order=order)
+    residues, poles, _ = signal.residue(b, np.polymul(a, [1, 0]))
+    tau = np.clip(np.asarray(t) - t_step, 0, None)
+    shape = np.real(np.exp(np.outer(tau, poles)) @ residues)
+    return initial + (final - initial) * shape

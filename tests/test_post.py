@@ -13,7 +13,7 @@ from ambgmc_measure import prbs7
 from make_ac_case import case_cutoff, case_gain_db
 from signals import (
     bessel_response, exact_group_delay, log_sweep, nrz_with_isi, prbs_periods,
-    second_order_step, tone, write_wrdata)
+    exponential_step, second_order_step, tone, write_wrdata)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -235,6 +235,7 @@ def test_thd_without_files_fails(tmp_path):
 def write_step(folder, initial=1.05, final=1.35, tau=4e-9):
     t = np.linspace(0, 60e-9, 6001)
     write_wrdata(folder / "step.txt", t, second_order_step(t, 10e-9, initial, final, 0.7, 200e6))
+    write_wrdata(folder / "step_centered.txt", t, exponential_step(t, 10e-9, -0.15, 0.15, 2e-9))
     (folder / "step_time.txt").write_text("1.0e-08\n")
     vocm = 1.1 + 0.05 * np.exp(-(t - 20e-9) / tau) * (t >= 20e-9)
     write_wrdata(folder / "codechange.txt", t, vocm, vector="vocm")
@@ -248,6 +249,17 @@ def test_step(tmp_path, initial, final):
     expected = 100 * np.exp(-np.pi * 0.7 / np.sqrt(1 - 0.49))
     assert figure(result, "overshoot_pct") == pytest.approx(expected, rel=5e-3)
     assert figure(result, "recovery_ns") == pytest.approx(4 * np.log(5), rel=2e-3)
+    assert figure(result, "settling_centered_ns") == pytest.approx(2 * np.log(100), rel=2e-3)
+
+
+def test_step_settling_of_second_order_step(tmp_path):
+    # Take the answer from the exact waveform on a grid 100 times finer than the file.
+    write_step(tmp_path)
+    fine = np.linspace(10e-9, 60e-9, 500001)
+    shape = second_order_step(fine, 10e-9, 0.0, 1.0, 0.7, 200e6)
+    expected = (fine[np.flatnonzero(np.abs(shape - 1) > 0.01)[-1]] - 10e-9) * 1e9
+    result = run_post("step_post.py", tmp_path)
+    assert figure(result, "settling_ns") == pytest.approx(expected, rel=5e-3)
 
 
 def test_step_missing_time_fails(tmp_path):
@@ -267,6 +279,28 @@ def test_step_wrong_vector_fails(tmp_path):
     t = np.linspace(0, 60e-9, 6001)
     write_wrdata(tmp_path / "codechange.txt", t, np.full_like(t, 1.1), vector="vout")
     assert_fails(run_post("step_post.py", tmp_path), "expected vocm")
+
+
+def test_step_missing_centered_step_fails(tmp_path):
+    write_step(tmp_path)
+    (tmp_path / "step_centered.txt").unlink()
+    assert_fails(run_post("step_post.py", tmp_path), "step_centered.txt: file not found")
+
+
+def test_step_garbled_centered_step_fails(tmp_path):
+    write_step(tmp_path)
+    path = tmp_path / "step_centered.txt"
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000][:12] + " x.y"
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_post("step_post.py", tmp_path), "step_centered.txt: line 3001 is garbled")
+
+
+def test_step_centered_step_never_settled_fails(tmp_path):
+    write_step(tmp_path)
+    t = np.linspace(0, 60e-9, 6001)
+    write_wrdata(tmp_path / "step_centered.txt", t, exponential_step(t, 10e-9, -0.15, 0.15, 40e-9))
+    assert_fails(run_post("step_post.py", tmp_path), "never settles")
 
 
 def test_step_unsettled_fails(tmp_path):
