@@ -12,10 +12,11 @@ ambgmc eye at 155 and 270 Mb/s
 xprbs155 p155 n155 prbs155
 xprbs270 p270 n270 prbs270
 vselect select 0 dc 0
+venable enable 0 dc 0
 vsigp sigp datap dc 0 ac 0.5
 vsign sign datan dc 0 ac -0.5
-bdatap datap 0 v=v(p155)*(1-v(select))+v(p270)*v(select)
-bdatan datan 0 v=v(n155)*(1-v(select))+v(n270)*v(select)
+bdatap datap 0 v=v(enable)*(v(p155)*(1-v(select))+v(p270)*v(select))
+bdatan datan 0 v=v(enable)*(v(n155)*(1-v(select))+v(n270)*v(select))
 
 .control
 set num_threads=1
@@ -23,6 +24,8 @@ set wr_singlescale
 set wr_vecnames
 
 * find the codes nearest 0.7 times each bit rate
+* The pattern stays off during the sweeps, because its first level holds the
+* input at -150 mV and the compressed cells then read low cut-offs.
 let best155 = 1e30
 let best270 = 1e30
 let code155 = -1
@@ -60,6 +63,7 @@ echo "eye_code_155 = $&code155"
 echo "eye_code_270 = $&code270"
 
 * run each rate at its code
+alter venable dc = 1
 foreach rate 155 270
   setplot const
   if $rate eq 155

@@ -76,6 +76,37 @@ renamed.
 vcm pushed current into the vcm divider and raised vcm from 1.10 to 1.25 V.
 The bench sources are now referenced to ground.
 
+**Eye codes picked with the input at -150 mV.** The `eye` deck swept the
+codes with the first level of the pattern on the input, -150 mV differential.
+At ss_cold the compressed cells then read cut-offs of 63 to 144 MHz against 92
+to 218 MHz at zero input, so the deck ran 155 Mb/s at code 4 and 270 Mb/s at
+code 0, far above 0.7 times each rate, and read openings of 99.1% and 97.7%.
+The pattern is now held at zero during the sweeps. The deck picks codes 11
+and 2 at ss_cold and reads 96.5% and 96.7%. At tt the codes and openings did
+not change.
+
+**Step record too short to settle.** The step record ended 35 ns after the
+step, but the step from 0 to 300 mV needs 27 ns to settle within 1% at
+ss_cold, so the final level taken from the last 10% of the record read 0.5%
+low and the overshoot read 0.11% in place of 0.01%. The record now runs for
+95 ns after the step.
+
+**Slow step tail at the cold corners.** The step from 0 to 300 mV reached
+only 0.895 of its final value 10 ns after the edge and settled within 1% in
+26.6 ns at ss_cold and 19.8 ns at ff_cold, against 10.5 ns at tt and 7.4 ns at
+ss_hot (`step`). The bias lines are not the cause. At ss_cold nbias, ncas,
+pcas and pbias move by 0.5, 0.6, 1.1 and 0.4 mV and recover within 60 to
+100 ns, and with ideal sources on those lines and on vcm the settling time
+stays at 29 ns. The tail grows with the step and is absent at 30 mV (5.4 ns).
+The step holds every cell near 300 mV differential, twice the nominal input
+peak, where the unit cell keeps 13% of its small-signal Gm at ss_cold (48% at
+tt, 77% at ss_cold with 150 mV). Biquad 1 then settles at the rate of its
+compressed feedback transconductor, with node A at 2 to 5 mV while node B
+creeps from 229 to 280 mV between 5 and 35 ns after the edge. The step from
+-150 to +150 mV, the full nominal swing, settles in 7.5 ns at ss_cold. The
+`step` deck now runs both steps, `step_settling` judges the full-swing step,
+and `step_settling_overdrive` prints the other as a stretch row.
+
 ## Open
 
 **Cut-off drift over temperature (temperature_drift).** At 1.8 V the unit
