@@ -4,39 +4,75 @@ CONFIG := signoff/ambgmc.toml
 PYTHON ?= python3
 BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb")).get("bench", [])))')
 
-.PHONY: all tt test signoff clean $(addprefix tt-,$(BENCHES))
+CROSSED_CONFIG := records/crossed.toml
+CROSSED_BENCHES := cell cmfb startup ac
+CROSSED_CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("$(CROSSED_CONFIG)", "rb")).get("corner", [])))')
+CROSSED_RECORD := doc/records/crossed.md
+
+.PHONY: all tt crossed test signoff clean $(addprefix tt-,$(BENCHES))
 
 all: tt
 
-# Run benches at the typical corner and print the whole table.
+# Run benches of config $(1) at corners $(3) into build/signoff/$(4)
+define simulate
+	@test -n "$(2)" || { echo "$(4): no bench found in $(1)"; exit 1; }
+	@test -n "$(3)" || { echo "$(4): no corner found"; exit 1; }
+	@mkdir -p build && rm -rf build/signoff/$(4) build/$(4).status
+	@echo "$(4): signoff sim $(1) $(2) --corner $(3) --samples 0"
+	@{ signoff sim $(1) $(2) --corner $(3) --samples 0 -j 2 --out build/signoff/$(4); \
+	  echo $$? > build/$(4).status; } 2>&1 | tee build/$(4).log
+endef
+
+# Print the table of build/signoff/$(1) and pass unless a bench could not run.
 # signoff exits 1 both for a missed row and for a run that gave no value, so
 # the recipe fails only on its "not measured" rows, a missing table or any
 # other exit code, and leaves missed rows to the table.
-define typical
-	@test -n "$(1)" || { echo "tt: no bench found in $(CONFIG)"; exit 1; }
-	@mkdir -p build && rm -rf build/signoff/$(2) build/$(2).status
-	@echo "tt: signoff sim $(CONFIG) $(1) --corner tt"
-	@{ signoff sim $(CONFIG) $(1) --corner tt --samples 0 -j 2 --out build/signoff/$(2); \
-	  echo $$? > build/$(2).status; } 2>&1 | tee build/$(2).log
-	@status=$$(cat build/$(2).status); \
-	table=build/signoff/$(2)/spec/table.md; \
+define verdict
+	@status=$$(cat build/$(1).status); \
+	table=build/signoff/$(1)/spec/table.md; \
 	if [ -f $$table ]; then echo; cat $$table; echo; fi; \
-	if [ ! -f $$table ]; then echo "tt: no table written (signoff exit $$status)"; exit 1; fi; \
-	if grep -q '^row .*, not measured' build/$(2).log; then \
-	  echo "tt: a bench could not run, see the rows not measured above"; exit 1; fi; \
+	if [ ! -f $$table ]; then echo "$(1): no table written (signoff exit $$status)"; exit 1; fi; \
+	if grep -q '^row .*, not measured' build/$(1).log; then \
+	  echo "$(1): a bench could not run, see the rows not measured above"; exit 1; fi; \
 	case $$status in \
-	  0) echo "tt: every bench ran" ;; \
-	  1) grep -q '^row .*, missed' build/$(2).log || { echo "tt: signoff exit 1 without a missed row"; exit 1; }; \
-	     echo "tt: every bench ran, some rows missed" ;; \
-	  *) echo "tt: signoff exit $$status"; exit 1 ;; \
+	  0) echo "$(1): every bench ran" ;; \
+	  1) grep -q '^row .*, missed' build/$(1).log || { echo "$(1): signoff exit 1 without a missed row"; exit 1; }; \
+	     echo "$(1): every bench ran, some rows missed" ;; \
+	  *) echo "$(1): signoff exit $$status"; exit 1 ;; \
 	esac
 endef
 
+# Run every bench at the typical corner and print the whole table
 tt:
-	$(call typical,$(BENCHES),tt)
+	$(call simulate,$(CONFIG),$(BENCHES),tt,tt)
+	$(call verdict,tt)
 
 $(addprefix tt-,$(BENCHES)): tt-%:
-	$(call typical,$*,tt-$*)
+	$(call simulate,$(CONFIG),$*,tt,tt-$*)
+	$(call verdict,tt-$*)
+
+# Run the shortest bench of each block at the crossed corners and record the output.
+# The record is written before the verdict, so a failed run is kept too.
+crossed:
+	$(call simulate,$(CROSSED_CONFIG),$(CROSSED_BENCHES),$(CROSSED_CORNERS),crossed)
+	@mkdir -p $(dir $(CROSSED_RECORD))
+	@{ echo "# Crossed corners"; echo; \
+	  echo "These corners lie inside the specification's ranges of supply, temperature and"; \
+	  echo "process, but the locked corner set does not cross them. \`make crossed\` runs the"; \
+	  echo "shortest bench of each block once at every corner of \`$(CROSSED_CONFIG)\`, from the"; \
+	  echo "schematic netlists, and this page keeps what signoff printed, missed and failed rows"; \
+	  echo "included. CI does not run it."; echo; \
+	  echo "| Run | |"; echo "|---|---|"; \
+	  echo "| Command | \`signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2\` |"; \
+	  echo "| Date | $$(date -u '+%Y-%m-%d %H:%M UTC') |"; \
+	  echo "| Revision | $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches measure signoff records 2>/dev/null || echo ', with local changes') |"; \
+	  echo "| signoff exit status | $$(cat build/crossed.status) |"; echo; \
+	  echo "## Table"; echo; \
+	  cat build/signoff/crossed/spec/table.md 2>/dev/null || echo "signoff wrote no table."; echo; \
+	  echo "## Output"; echo; echo '```'; cat build/crossed.log; echo '```'; \
+	} > $(CROSSED_RECORD)
+	@echo "crossed: recorded in $(CROSSED_RECORD)"
+	$(call verdict,crossed)
 
 test:
 	$(PYTHON) -m pytest tests
