@@ -6,7 +6,7 @@ BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench
 
 CROSSED_CONFIG := records/crossed.toml
 CROSSED_BENCHES := cell cmfb startup ac
-CROSSED_CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("$(CROSSED_CONFIG)", "rb")).get("corner", [])))')
+CROSSED_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("$(CROSSED_CONFIG)", "rb")).get("corner", [])))')
 CROSSED_RECORD := doc/records/crossed.md
 
 .PHONY: all tt crossed test signoff clean $(addprefix tt-,$(BENCHES))
