@@ -40,6 +40,44 @@ every corner (`cmfb`).
 on each output at tt. Folding them (10 fingers for the PMOS cascode, 4 for the
 NMOS cascode, shared drains) brought it to 49 fF (`cell`, `cout_ff`).
 
+The notes below were taken with nbias forced from the bench until Gm was
+1.2 mS, as the Gm loop will hold it.
+
+**Quad re-centred for -40 C.** Raising the cross pair's tail from 1/8 to
+1/3.5 of the main tail moved the third-order null to -40 C (-42.3 dB HD3 at
+tt, 1.8 V), but the tail current at 27 C rose from 429 to 893 uA and at
+125 C no nbias reached 1.2 mS, because the cross pair subtracts its gm. The
+quad was replaced.
+
+**Resistor degeneration too costly.** A res_high_po between split tails
+reached -45 dB HD3 at ff_cold with 383 uA of tail current but needed 768 uA
+at tt. The resistor is lowest at ff_cold, where the overdrive is also
+lowest, so the degeneration is weakest where it is needed. The cell now uses
+cross-gated triode MOS degeneration, whose ratio to the pair holds over
+corners. With L 0.5 triode devices it had no null; at L 0.25 the null holds
+from -40 to 125 C (`cell`, `hd3_db`).
+
+**Bleed starved the cascode.** A bleed of 0.4 of the pair current starved
+the NMOS cascode at the 90 uA signal peak at -40 C, and HD3 at ss_cold fell
+from -42.1 to -40.7 dB. The bleed is 0.3.
+
+**Node B common mode 160 mV high at ss_hot.** The load replica's tail copy
+xn4 sat at 0.9 V of drain voltage against 0.2 V on the cell's tails, so the
+fixed loads and the bleed carried more than the pair. The replica cascode
+xn6 now takes its gate from vcm at the input pair's density, which holds xn4
+at the tails' drain voltage (`cell` with node B's own CMFB, ss_hot).
+
+**Controlled loads starved at ss_cold.** At L 0.35 the controlled loads
+ran in weak inversion at 0.15 V of drain voltage against 0.62 V on the CMFB
+diode, and drain-induced barrier lowering halved their current. Node B's
+common mode sat 210 mV low (ss_cold). Both are now L 0.5, which leaves
+-41 mV at ss_cold and +80 mV at ff_hot.
+
+**CMFB phase margin 44 degrees.** Wider CMFB inputs (W 3 and 6) for a
+smaller common-mode error and L 0.7 controlled loads pushed the crossover
+past the cmfb line pole (`cmfb`, tt). The inputs are W 1.5 and the loads
+L 0.5.
+
 ## Filter
 
 **Cut-off 318 MHz at code 0 and Q 40% high.** Node A carries three
@@ -111,9 +149,30 @@ wider pcas diode raised pcas by 90 mV, which put every device in saturation
 at ss_hot (margin 23 mV) but only raised a0 from 19 to 24 there and lowered
 it from 121 to 96 at tt, so it was reverted. The cascodes' intrinsic gain at
 125 C, not headroom alone, limits a0.
+Attempt 2: the cell was rebuilt for the current the Gm loop sets, with
+nbias forced for 1.2 mS and vcm at 1.0 V at ss_hot. A cascoded bleed now
+carries 0.3 of the pair current into the cascode sources, so the output
+stack runs at 0.7 of it. The loads are L 1.0 at 0.19 V of Vdsat, and the
+PMOS cascode is L 0.6. Node B's a0 is 106 at ss_hot and 134 at ff_hot, and
+`gain_budget` (the sum of k/A0 over the biquads and the I2V) is 0.089 at
+ss_hot against 0.1. With the present bias core `ac` gives -0.61 dB at
+ss_hot and -0.64 dB at ff_hot. The tails still have only 15 mV above Vdsat
+at ss_hot (0.18 V against the 0.12 V budget), because their density must
+match the core's diode xn3 while that diode sets nbias. Once the Gm loop
+drives nbias, the tails can be widened about 2.2 times.
 
-**THD at the cold corners (thd).** The chain gives -30.2 dB at ss_cold and
--31.7 dB at ff_cold at code 15 (`thd`). The quad's third-order null is set at
-27 C (-63.6 dB HD3 in `cell` at tt) and moves to -36 dB at -40 C. No attempt
-has been made yet, because the ratio of the quad depends on the choice made
-for Gm tracking.
+**THD at the cold corners (thd).** The chain gave -30.2 dB at ss_cold and
+-31.7 dB at ff_cold at code 15 (`thd`), because the quad's third-order null
+was set at 27 C (-63.6 dB HD3 in `cell` at tt) and moved to -36 dB at
+-40 C. Every attempt below was run with nbias forced for 1.2 mS.
+Attempt 1: the quad re-centred for -40 C reached -42.3 dB there, but at
+twice the tail current at 27 C, and it could not reach 1.2 mS at 125 C.
+Attempt 2: res_high_po degeneration reached -45 dB at ff_cold with 768 uA
+of tail current at tt, against 429 uA for the quad.
+Attempt 3: cross-gated triode degeneration (pair W 14, triode W 5.08, both
+L 0.25) gives -42.1 dB HD3 at ss_cold, -43.0 dB at ff_cold, -42.6 dB at
+-40 C and -58.1 dB at 125 C (tt, 1.8 V), with 433 uA per cell at tt. Its
+large-signal Gm at 100 mV stays within 0.8% of the small-signal Gm. With
+the present bias core the chain gives -36.1 dB at ss_cold and -38.5 dB at
+ff_cold at code 15 (`thd`), which meets the specification's -32 dB. The
+stretch -38 dB is missed at ss_cold by 1.9 dB.
