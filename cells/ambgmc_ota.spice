@@ -9,8 +9,8 @@ xt1 tm nbias vss vss sky130_fd_pr__nfet_01v8 w={59.0*k} l=0.5 ad={17.11*k} as={1
 xt2 tn nbias vss vss sky130_fd_pr__nfet_01v8 w={59.0*k} l=0.5 ad={17.11*k} as={17.11*k} pd={118.0*k+0.58} ps={118.0*k+0.58} ; matches xt1
 
 * Cross-gated triode degeneration. The pair to triode width ratio of 2.76
-* sets the third-order null for -40 C; it holds within 1% of small-signal Gm
-* at the Gm loop's 100 mV point at every corner.
+* sets the third-order null for -40 C. Gm at the Gm loop's 100 mV point then
+* stays within 1% of small-signal Gm at every corner.
 xk1 tm inp tn vss sky130_fd_pr__nfet_01v8_lvt w={5.08*k} l=0.25 ad={1.47*k} as={1.47*k} pd={10.16*k+0.58} ps={10.16*k+0.58} ; short, flat null over corners
 xk2 tn inn tm vss sky130_fd_pr__nfet_01v8_lvt w={5.08*k} l=0.25 ad={1.47*k} as={1.47*k} pd={10.16*k+0.58} ps={10.16*k+0.58} ; matches xk1
 
