@@ -2,6 +2,7 @@
 
 CONFIG := signoff/ambgmc.toml
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb")).get("bench", [])))')
 
 CROSSED_CONFIG := records/crossed.toml
@@ -43,17 +44,17 @@ define verdict
 endef
 
 # Run every bench at the typical corner and print the whole table
-tt:
+tt: layout
 	$(call simulate,$(CONFIG),$(BENCHES),tt,tt)
 	$(call verdict,tt)
 
-$(addprefix tt-,$(BENCHES)): tt-%:
+$(addprefix tt-,$(BENCHES)): tt-%: layout
 	$(call simulate,$(CONFIG),$*,tt,tt-$*)
 	$(call verdict,tt-$*)
 
 # Run the shortest bench of each block at the crossed corners and record the output.
 # The record is written before the verdict, so a failed run is kept too.
-crossed:
+crossed: layout
 	$(call simulate,$(CROSSED_CONFIG),$(CROSSED_BENCHES),$(CROSSED_CORNERS),crossed)
 	@mkdir -p $(dir $(CROSSED_RECORD))
 	@{ echo "# Crossed corners"; echo; \
@@ -85,7 +86,7 @@ layout:
 	  grep -v '^cwire' cells/$$cell.spice > build/lvs/$$cell.spice; \
 	done
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:

@@ -22,22 +22,22 @@ xs2 st ng vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xs3 ibias st ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; injects into ng while the core is off
 
 * load bias, cascoded replica
-xn6 pbias vcm pk vss sky130_fd_pr__nfet_01v8_lvt w=3.56 l=0.25 ad=1.03 as=1.03 pd=7.7 ps=7.7 ; input pair density, holds xn4 at the tail drain voltage
-xn4 pk nbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; an eighth of a unit cell's tails
-xp4 pbias pcas pm vdd sky130_fd_pr__pfet_01v8_lvt w=41.77 l=0.6 ad=12.11 as=12.11 pd=84.12 ps=84.12 ; cascode density of the cell
-xp5 pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.9 l=1.0 ad=31.87 as=31.87 pd=220.38 ps=220.38 ; fixed load density of the cell
+xn6 pbias vcm pk vss sky130_fd_pr__nfet_01v8_lvt w=10.68 l=0.25 ad=3.1 as=3.1 pd=21.94 ps=21.94 ; input pair density, holds xn4 at the tail drain voltage
+xn4 pk nbias vss vss sky130_fd_pr__nfet_01v8 w=45.0 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; 3/8 of a unit cell's tails, slews the pbias line at start-up
+xp4 pbias pcas pm vdd sky130_fd_pr__pfet_01v8_lvt w=125.3 l=0.6 ad=36.34 as=36.34 pd=251.18 ps=251.18 ; cascode density of the cell
+xp5 pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=329.7 l=1.0 ad=95.61 as=95.61 pd=659.98 ps=659.98 ; fixed load density of the cell
 
 * pmos cascode bias
-xn7 pcas ncas ck vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; holds xn5 near the diode drain voltage
-xn5 ck nbias vss vss sky130_fd_pr__nfet_01v8 w=15.0 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; matches xn4
-xp6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; narrow, splits the stack headroom at ss_hot
+xn7 pcas ncas ck vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; holds xn5 near the diode drain voltage
+xn5 ck nbias vss vss sky130_fd_pr__nfet_01v8 w=45.0 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; matches xn4
+xp6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.0 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; narrow, splits the stack headroom at ss_hot
 
 * reference string: ncas tap, vcm with its dV taps, offset diode, rext target
 * The diode gives vcm its offset term, so vcm stays within 1.0 to 1.2 V from
 * 1.62 to 1.98 V. vtop - vbot and vref come from equal units carrying the
 * same current, so vref is exactly twice dV.
-xra vdd ncas vss sky130_fd_pr__res_high_po w=0.35 l=45 ; ncas near 0.88 vdd
-xrb ncas vtop vss sky130_fd_pr__res_high_po w=0.35 l=88
+xra vdd ncas vss sky130_fd_pr__res_high_po w=0.35 l=56 ; ncas about 0.35 V above vtop at tt
+xrb ncas vtop vss sky130_fd_pr__res_high_po w=0.35 l=77
 xu1 vtop vcm vss sky130_fd_pr__res_high_po w=2 l=65 ; dV unit, 130 um2 for matching
 xu2 vcm vbot vss sky130_fd_pr__res_high_po w=2 l=65 ; dV unit
 xdo vbot vbot vref vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; offset term, near its zero-tc current

@@ -64,10 +64,14 @@ xnc2 vnc ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 * start-up aid
 * A tail-density detector holds sg high while the tails carry less than about
 * a quarter of their current, and xsu then charges nctl far faster than the
-* error amplifier's few microamperes can. Once the loop runs, sg sits near vss.
+* error amplifier's few microamperes can. xsa and xsb do the same for the
+* rext regulator's compensated output and the pbias line. Once the loop runs,
+* sg sits near vss.
 xsp sg ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; about 1 uA
-xsd sg nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail density, about 4 uA when on
+xsd sg nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail density, about 8 uA when on
 xsu vdd sg nctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsa vdd sg ao vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts the rext regulator past its slow slew
+xsb pbias sg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; helps pull the heavily loaded pbias line down
 
 * latch release
 * With nbias far too high the derived loads pull both replica outputs to
@@ -75,8 +79,8 @@ xsu vdd sg nctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * rp rises only when Gm is too high, so pulling nctl down on a high rp acts
 * with the loop's own sign.
 * kh falls when xk1 at rp carries less than a quarter of xk1r at vcm, and
-* xk5 with xk6 then pull nctl down; xk6 keeps them off at start-up, when
-* the tails are off.
+* xk5 with xk6 then pull nctl down. xk6 keeps them off while the start-up
+* aid below runs, so the two never pull against each other.
 xk1r kr vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference at vcm
 xk2r kr kr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk1 kh rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xk1r
@@ -84,7 +88,9 @@ xk2 kh kr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1
 xk3 kl kh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk4 kl eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; about 0.5 uA
 xk5 nctl kl kd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk6 kd nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk6 kd sgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xki1 sgn sg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sgn is sg inverted
+xki2 sgn sg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dominant pole of the loop
 xcn vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=130 l=20 ad=37.7 as=37.7 pd=260.58 ps=260.58 ; about 20 pF beside the tails' gates
