@@ -14,7 +14,7 @@ xp2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.0 l=2 ad=3.48 as=3.48 p
 * mirror gate compensation
 * Keep the ibias pole well below the source node's, because the core loop is
 * positive and rings once that pole is the faster one.
-xcc vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 6 pF
+xcc vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF
 
 * start-up
 xs1 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trickle pull-up, about 1 uA

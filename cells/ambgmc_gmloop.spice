@@ -14,16 +14,18 @@ xcmr rp rn vcm cmr nbias vdd vss ambgmc_cmfb n=4
 xrd rp rn vss sky130_fd_pr__res_high_po w=1 l=30 ; about 10 kohm
 
 * amplifier tails from the core
-xat at ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 9 uA, slow on purpose
+xat1 at1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 18 uA a side
+xat2 at2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xat1
 xeb eb ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 36 uA
 xen eb eb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * rext regulator, its pin forced to vref = 2 dV
-xa1 am vref at at sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; large, its offset is a Gm error of Vos/vref
-xa2 ao rext at at sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xa1
+xa1 am vref at1 at1 sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; large, its offset is a Gm error of Vos/vref
+xa2 ao rext at2 at2 sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xa1
 xa3 am am vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa4 ao am vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xa3
-xca vss ao vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 ; about 15 pF, dominant over rext with 15 pF
+xra at1 at2 vss sky130_fd_pr__res_high_po w=0.35 l=8.6 ; about 8 kohm, low gm with a fast slew
+xca vss ao vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 ; about 30 pF, dominant over rext with 15 pF
 xf mi ao vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; drives the mirror gate
 
 * reference mirror
@@ -43,7 +45,7 @@ xm4 rp mn vss vss sky130_fd_pr__nfet_01v8 w=47.7 l=4 ad=13.83 as=13.83 pd=96.0 p
 * nbias fast enough for start-up.
 xe1 e1 rn es1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xe2 e2 rp es2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xe1
-xre es1 es2 vss sky130_fd_pr__res_high_po w=0.35 l=105 ; about 100 kohm, loop crossover under 1.3 MHz at ff_cold
+xre es1 es2 vss sky130_fd_pr__res_high_po w=0.35 l=36 ; about 35 kohm, sets the loop crossover
 xet1 es1 eb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of xen
 xet2 es2 eb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xet1
 xe3 e1 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -64,13 +66,11 @@ xnc2 vnc ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 * start-up aid
 * A tail-density detector holds sg high while the tails carry less than about
 * a quarter of their current, and xsu then charges nctl far faster than the
-* error amplifier's few microamperes can. xsa and xsb do the same for the
-* rext regulator's compensated output and the pbias line. Once the loop runs,
-* sg sits near vss.
+* error amplifier's few microamperes can, and xsb does the same for the
+* heavily loaded pbias line. Once the loop runs, sg sits near vss.
 xsp sg ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; about 1 uA
 xsd sg nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail density, about 8 uA when on
 xsu vdd sg nctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsa vdd sg ao vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts the rext regulator past its slow slew
 xsb pbias sg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; helps pull the heavily loaded pbias line down
 
 * latch release
