@@ -145,7 +145,7 @@ table.
        ``dc_gain_input_cm`` reads -1.51 dB at A0 = 70.
      - moderate
      - Sum of k/A0 over the three biquads and the I2V at most 0.1.
-     - rows ``gain_budget``, ``dc_gain`` and ``dc_gain_input_cm``
+     - rows ``cell_gain_budget``, ``dc_gain`` and ``dc_gain_input_cm``
    * - 15
      - A Q window of 0.92 to 1.12 on the drawn biquad spends the whole
        residual-Q allowance on one biquad.
