@@ -36,8 +36,8 @@ xp6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.0 l=0.5 ad=5.22 as=5.22 p
 * The diode gives vcm its offset term, so vcm stays within 1.0 to 1.2 V from
 * 1.62 to 1.98 V. vtop - vbot and vref come from equal units carrying the
 * same current, so vref is exactly twice dV.
-xra vdd ncas vss sky130_fd_pr__res_high_po w=0.35 l=56 ; ncas about 0.35 V above vtop at tt
-xrb ncas vtop vss sky130_fd_pr__res_high_po w=0.35 l=77
+xra vdd ncas vss sky130_fd_pr__res_high_po w=0.35 l=45 ; ncas near 0.88 vdd
+xrb ncas vtop vss sky130_fd_pr__res_high_po w=0.35 l=88
 xu1 vtop vcm vss sky130_fd_pr__res_high_po w=2 l=65 ; dV unit, 130 um2 for matching
 xu2 vcm vbot vss sky130_fd_pr__res_high_po w=2 l=65 ; dV unit
 xdo vbot vbot vref vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; offset term, near its zero-tc current
