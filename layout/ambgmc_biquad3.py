@@ -205,6 +205,38 @@ def centroid(devices, first, second, units, drain_ends=False, split=False):
             dict(strip, gates=gates[half:], regions=regions[half:])]
 
 
+def split_centroid(devices, first, second, units):
+    """Two devices on their own sources, in units of two fingers around a drain, ABBA order."""
+    a, b = devices[first], devices[second]
+    if a["l"] != b["l"] or a["w"] != b["w"] or a["s"] == b["s"]:
+        raise SystemExit("layout: %s and %s are no split-source pair" % (first, second))
+    order = ("ABBA" * units)[:2 * units]
+    pick = {"A": a, "B": b}
+    width = snap(a["w"] / (2 * units))
+
+    # neighbouring units of one device share their source
+    strips = []
+    for i, key in enumerate(order):
+        device = pick[key]
+        if i and order[i - 1] == key:
+            strips[-1]["gates"] += [device["g"]] * 2
+            strips[-1]["regions"] += [device["d"], device["s"]]
+            continue
+        strips.append({"model": device["model"], "l": device["l"], "w": width,
+                       "gates": [device["g"]] * 2, "regions": [device["s"], device["d"], device["s"]]})
+    return strips
+
+
+def cross_gated(devices, first, second):
+    """Two triode devices between the same two nodes, halves ABBA around another strip."""
+    a, b = devices[first], devices[second]
+    if a["d"] != b["s"] or a["s"] != b["d"] or a["l"] != b["l"] or a["w"] != b["w"]:
+        raise SystemExit("layout: %s and %s are no cross-gated pair" % (first, second))
+    strip = {"model": a["model"], "l": a["l"], "w": snap(a["w"] / 2),
+             "regions": [a["d"], a["s"], a["d"]]}
+    return [dict(strip, gates=[a["g"], b["g"]]), dict(strip, gates=[b["g"], a["g"]])]
+
+
 def varactors(devices, bank, bit):
     """Varactor pair of one bank bit, interdigitated, with a dummy at each end."""
     p, n = devices["%s.xv%dp" % (bank, bit)], devices["%s.xv%dn" % (bank, bit)]
@@ -506,52 +538,59 @@ def ota(devices, inst):
         return "%s.%s" % (inst, name)
 
     nets = {
-        "dn": d("xm1")["d"], "dp": d("xm2")["d"], "tm": d("xm1")["s"], "ta": d("xa1")["s"],
+        "dn": d("xm1")["d"], "dp": d("xm2")["d"], "tm": d("xm1")["s"], "tn": d("xm2")["s"],
         "inp": d("xm1")["g"], "inn": d("xm2")["g"], "outn": d("xc1")["d"], "outp": d("xc2")["d"],
-        "lp": d("xl1")["d"], "ln": d("xl2")["d"], "cmfb": d("xl3")["g"], "": "",
+        "lp": d("xl1")["d"], "ln": d("xl2")["d"], "bp": d("xb1")["d"], "bn": d("xb2")["d"],
+        "cmfb": d("xl3")["g"], "": "",
         "nbias": "nbias", "pbias": "pbias", "ncas": "ncas", "pcas": "pcas", "vdd": "vdd", "vss": "vss",
     }
 
     def tracks(*specs):
         return ["|".join(nets[part] for part in spec.split("|")) for spec in specs]
 
-    # the quad's pair split around the main pair, both in common centroid
-    units = 2 * max(1, math.ceil(d("xm1")["w"] / 16.0))
-    quad = centroid(devices, dev("xa1"), dev("xa2"), units, split=True)
-    main = centroid(devices, dev("xm1"), dev("xm2"), units)
-    xt2 = folded(devices, dev("xt2"), 6.0, parts=2)
+    # degeneration halves either side of the input pair, both in common centroid
+    units = max(1, math.ceil(d("xm1")["w"] / 8.0))
+    degeneration = cross_gated(devices, dev("xk1"), dev("xk2"))
+    pair = split_centroid(devices, dev("xm1"), dev("xm2"), units)
     rows_below = [
-        Row("tail", xt2[:1] + folded(devices, dev("xt1"), 6.0) + xt2[1:],
-            tracks("nbias"), tracks("vss", "tm", "ta"), reach=1.2),
-        Row("pair", quad[:1] + main + quad[1:], tracks("inp", "", "inn"), tracks("ta", "tm", "dn", "", "dp")),
+        Row("tail", folded(devices, dev("xt1"), 6.0) + folded(devices, dev("xt2"), 6.0, mirror=True),
+            tracks("nbias"), tracks("vss", "tm|tn"), reach=1.2),
+        Row("pair", degeneration[:1] + pair + degeneration[1:], tracks("inp", "", "inn"),
+            tracks("tm", "tn", "dn", "", "dp")),
         Row("cascode", folded(devices, dev("xc1"), 6.0) + folded(devices, dev("xc2"), 6.0, mirror=True),
             tracks("ncas"), tracks("dn|dp", "outn|outp"), reach=1.2),
     ]
+
+    # bleed cascodes outside the output cascodes, to keep the output tracks short
     rows_above = [
-        Row("pcascode", folded(devices, dev("xq2"), 6.0) + folded(devices, dev("xq1"), 6.0, mirror=True),
-            tracks("pcas"), tracks("outn|outp", "ln|lp"), reach=1.2),
+        Row("pcascode", folded(devices, dev("xbq2"), 6.0) + folded(devices, dev("xq2"), 6.0)
+            + folded(devices, dev("xq1"), 6.0, mirror=True) + folded(devices, dev("xbq1"), 6.0, mirror=True),
+            tracks("pcas"), tracks("outn|outp", "ln|lp", "dn|dp", "bn|bp"), reach=1.2),
         Row("load", folded(devices, dev("xl2"), 6.0) + folded(devices, dev("xl4"), 6.0)
             + folded(devices, dev("xl3"), 6.0, mirror=True) + folded(devices, dev("xl1"), 6.0, mirror=True),
             tracks("pbias", "cmfb"), tracks("vdd", "ln|lp"), reach=1.2),
+        Row("bleed", folded(devices, dev("xb2"), 6.0) + folded(devices, dev("xb1"), 6.0, mirror=True),
+            tracks("pbias"), tracks("vdd", "bn|bp"), reach=1.2),
     ]
+
     # single nets nearest the axis, so the two sides of a pair lie far apart
     crossed = nets["inp"] == nets["outn"] and nets["inn"] == nets["outp"]
     outputs = ("cascode", "pcascode", "bus") + (("pair",) if crossed else ())
     inputs = () if crossed else ("pair", "bus")
     trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in [
-        ("tm", "tm", ("tail", "pair")),
-        ("ta", "ta", ("tail", "pair")),
+        ("tm", "tn", ("tail", "pair")),
         ("vss", "vss", ("tail", "ring", "bus")),
         ("nbias", "nbias", ("tail", "bus")),
         ("ncas", "ncas", ("cascode", "bus")),
         ("outn", "outp", outputs),
-        ("dn", "dp", ("pair", "cascode")),
+        ("dn", "dp", ("pair", "cascode", "pcascode")),
         ("pcas", "pcas", ("pcascode", "bus")),
         ("inp", "inn", inputs),
-        ("pbias", "pbias", ("load", "bus")),
+        ("pbias", "pbias", ("load", "bleed", "bus")),
         ("ln", "lp", ("pcascode", "load")),
+        ("bn", "bp", ("pcascode", "bleed")),
         ("cmfb", "cmfb", ("load", "bus")),
-        ("vdd", "vdd", ("load", "ring", "bus"))]])
+        ("vdd", "vdd", ("load", "bleed", "ring", "bus"))]])
     return Slice(inst, rows_below, rows_above, trunks)
 
 
