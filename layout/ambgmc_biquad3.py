@@ -561,14 +561,20 @@ def ota(devices, inst):
             tracks("ncas"), tracks("dn|dp", "outn|outp"), reach=1.2),
     ]
 
+    # Fold the fixed loads into two rows, which keeps the block, and so the
+    # bus that nodes A and B run along, short.
+    fixed_left = folded(devices, dev("xl2"), 6.0, parts=2)
+    fixed_right = folded(devices, dev("xl1"), 6.0, parts=2, mirror=True)
+
     # bleed cascodes outside the output cascodes, to keep the output tracks short
     rows_above = [
         Row("pcascode", folded(devices, dev("xbq2"), 6.0) + folded(devices, dev("xq2"), 6.0)
             + folded(devices, dev("xq1"), 6.0, mirror=True) + folded(devices, dev("xbq1"), 6.0, mirror=True),
             tracks("pcas"), tracks("outn|outp", "ln|lp", "dn|dp", "bn|bp"), reach=1.2),
-        Row("load", folded(devices, dev("xl2"), 6.0) + folded(devices, dev("xl4"), 6.0)
-            + folded(devices, dev("xl3"), 6.0, mirror=True) + folded(devices, dev("xl1"), 6.0, mirror=True),
+        Row("load", fixed_left[:1] + folded(devices, dev("xl4"), 6.0)
+            + folded(devices, dev("xl3"), 6.0, mirror=True) + fixed_right[:1],
             tracks("pbias", "cmfb"), tracks("vdd", "ln|lp"), reach=1.2),
+        Row("fixed", fixed_left[1:] + fixed_right[1:], tracks("pbias"), tracks("vdd", "ln|lp"), reach=1.2),
         Row("bleed", folded(devices, dev("xb2"), 6.0) + folded(devices, dev("xb1"), 6.0, mirror=True),
             tracks("pbias"), tracks("vdd", "bn|bp"), reach=1.2),
     ]
@@ -586,11 +592,11 @@ def ota(devices, inst):
         ("dn", "dp", ("pair", "cascode", "pcascode")),
         ("pcas", "pcas", ("pcascode", "bus")),
         ("inp", "inn", inputs),
-        ("pbias", "pbias", ("load", "bleed", "bus")),
-        ("ln", "lp", ("pcascode", "load")),
+        ("pbias", "pbias", ("load", "fixed", "bleed", "bus")),
+        ("ln", "lp", ("pcascode", "load", "fixed")),
         ("bn", "bp", ("pcascode", "bleed")),
         ("cmfb", "cmfb", ("load", "bus")),
-        ("vdd", "vdd", ("load", "bleed", "ring", "bus"))]])
+        ("vdd", "vdd", ("load", "fixed", "bleed", "ring", "bus"))]])
     return Slice(inst, rows_below, rows_above, trunks)
 
 
@@ -669,8 +675,10 @@ def bank(devices, inst):
 
 # Quiet lines sit between the two sides of every differential pair, to keep
 # the pair's coupling, which counts twice for the differential signal, low.
+# Two of them part node A from node B, because a single one still let an
+# couple to outp alone.
 BUS = ["vss", "code0", "code1", "inp", "code2", "inn", "code3", "ap", "nbias", "an", "ncas",
-       "outp", "pcas", "outn", "pbias", "cmfba", "vcm", "cmfbb", "vdd"]
+       "pbias", "outp", "pcas", "outn", "vcm", "cmfba", "cmfbb", "vdd"]
 MATCHED = ["ap", "an", "outp", "outn"]
 ORDER = ["xba", "xcma", "xq", "xv2i", "xfb", "xfw", "xcmb", "xbb"]
 
