@@ -174,7 +174,7 @@ def folded(devices, name, width_max, parts=1, mirror=False):
     return strips
 
 
-def centroid(devices, first, second, units, drain_ends=False, split=False):
+def centroid(devices, first, second, units, drain_ends=False):
     """Two devices on one common source, fingers in ABBA order."""
     a, b = devices[first], devices[second]
     if a["s"] != b["s"] or a["l"] != b["l"] or a["w"] != b["w"]:
@@ -196,13 +196,7 @@ def centroid(devices, first, second, units, drain_ends=False, split=False):
             regions += [pick[key]["d"], a["s"]]
         fingers = 2 * units
     strip = {"model": a["model"], "l": a["l"], "w": snap(a["w"] / fingers)}
-    if not split:
-        return [dict(strip, gates=gates, regions=regions)]
-
-    # halves placed either side of another strip keep the common centroid
-    half = len(gates) // 2
-    return [dict(strip, gates=gates[:half], regions=regions[:half + 1]),
-            dict(strip, gates=gates[half:], regions=regions[half:])]
+    return [dict(strip, gates=gates, regions=regions)]
 
 
 def split_centroid(devices, first, second, units):

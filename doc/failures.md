@@ -180,7 +180,38 @@ be trimmed out through the damping size on the extracted block.
 on the extracted block, against 0.98 (`biquad`). The schematic already gives
 0.960 and 0.945, and the drawn wiring takes off about 0.015 more. The node B
 integrator gain falls at the hot corners (see "DC gain at the hot corners"
-below), and the same loss lowers Q.
+below), and the same loss lowers Q. With the linearised unit cell the
+extracted block reads 1.003 at ss_hot and 1.035 at ff_hot.
+
+**Layout script behind the linearised unit cell.** `make layout` stopped
+with `KeyError: 'xq.xa1'`, because the script still drew the cross-coupled
+quad of the first cell. The pair row now holds xm1 and xm2 in common
+centroid on their own sources (tm and tn), with the cross-gated xk1 and xk2
+split in two halves either side of it, also in common centroid. The tails
+are mirrored, and the bleed cascodes xbq1 and xbq2 share the PMOS cascode
+row, outside xq1 and xq2 so that the output tracks stay short. The bleed
+sources xb1 and xb2 have a row of their own, and the dn and dp trunks now
+cross the bus to reach the bleed cascodes.
+
+**Bus 648 um long after the redraw.** With the fixed and controlled loads
+in one row, the load row was 113 um wide, and the
+bus, which both node pairs run in full, was 648 um long. Node A carried 210
+and 201 fF (ap, an) and node B 143 and 139 fF (outp, outn), and Q read 1.037
+at tt and 1.010 at ss_hot (`biquad`). The fixed loads are now folded into
+two rows, which narrows each unit cell to 70 um and shortens the bus to
+449 um. Node A now carries 187 and 178 fF and node B 122 and 120 fF, and
+the total wiring fell from 5472 to 4947 fF. Q rose to 1.043 at tt and fell
+to 1.003 at ss_hot, because node B lost a larger share of its wiring than
+node A (the ratio of the differential wiring loads, ground plus twice the
+coupling, went from 1.41 to 1.45). Both stay inside 0.98 to 1.06 at every
+corner, and the schematic reads 1.025 at tt and 1.014 at ss_hot.
+
+**an coupled to outp alone.** On the bus, an and outp were parted by a
+single quiet line (ncas), and the extraction gave 5.1 fF from an to outp
+against 0.4 fF from ap to outn. That coupling ties one side of node A to
+the other side of node B and unbalances the pair. pbias now sits between
+ncas and outp as well, and the coupling is 3.4 fF.
+
 ## Open
 
 **Cut-off drift over temperature (temperature_drift).** At 1.8 V the unit
