@@ -78,13 +78,16 @@ crossed: layout
 test:
 	$(PYTHON) -m pytest tests
 
-# Draw biquad 3, and write its LVS reference without the cells' wire estimates
+# Draw biquad 3, write its LVS reference without the cells' wire estimates,
+# and extract it with its parallel fingers merged for the chain's benches
 layout:
 	$(PYTHON_EXE) layout/ambgmc_biquad3.py
 	mkdir -p build/lvs
 	for cell in ambgmc_ota ambgmc_cmfb ambgmc_bank; do \
 	  grep -v '^cwire' cells/$$cell.spice > build/lvs/$$cell.spice; \
 	done
+	signoff extract signoff/ambgmc_biquad3.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/ambgmc_biquad3.spice build/extracted/ambgmc_biquad3_merged.spice
 
 signoff: layout
 	signoff run $(CONFIG)
