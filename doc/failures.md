@@ -307,9 +307,26 @@ Attempts:
    core did not start; with res_high_po the drift was still 25%, because the
    core equation then rests on a difference of about 70 mV.
 
-A degenerated pair whose replica sits inside the core, sized so that the
-resistance in the core's equation stays well below rext, is the next
-candidate. It changes the architecture and needs its own review.
+4. Gm reference loop. A replica of four unit cells is held at 2.4/(2 rext)
+   by an error amplifier on nbias, and the unit cell was linearised by
+   cross-gated triode degeneration. The unit Gm now moves 1% from -40 to
+   125 C (`cell`, `gm_drift_pct`), and the cut-off drift fell to 6.9% at tt,
+   6.2% at ss_hot and 8.4% at ff_hot (`tempco`). The worst code is code 0,
+   whose node capacitance has the largest fixed share: the cell's output
+   capacitance rises from 43.7 fF at -40 C to 58.2 fF at 125 C at ff_hot,
+   because the NMOS cascode keeps only 14 mV above saturation there (ncas is
+   0.87 vdd and rises with the supply faster than vcm).
+5. ncas lowered by 0.1 V at tt. The cascode's margin at ff_hot and 125 C rose
+   and the output capacitance fell from 58.2 to 50.6 fF, but the input pair
+   then lost its margin at ss_hot and node B's gain there fell from 91 to 75,
+   so cell_gain_budget failed. Halfway (0.05 V) gave 52.8 fF and a gain of
+   86 at ss_hot, still over the gain budget, and ncas was restored.
+
+The drift is now a capacitance drift at code 0, no longer a Gm drift. An
+ncas that follows vcm by a fixed step, rather than a ratio of the supply,
+would keep the cascode's margin at ff_hot without taking the pair's at
+ss_hot.
+
 
 **DC gain at the hot corners (dc_gain).** The node B integrator gain is 19
 at ss_hot and 24 at ff_hot against 100 (`cell`, `a0`), so each biquad loses
