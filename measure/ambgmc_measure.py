@@ -295,11 +295,8 @@ def _check_event(t, t_event, label):
         raise MeasureError(f"{label} {t_event:.4g} s is outside the record ({t[0]:.4g} to {t[-1]:.4g} s)")
 
 
-def overshoot_pct(t, v, t_step):
-    t, v = _check_wave(t, v, min_points=3)
-    _check_event(t, t_step, "step time")
-
-    # take levels before and after
+def _step_levels(t, v, t_step):
+    """Level before the step, settled level over the last 10%, and height."""
     initial = v[t < t_step][-1]
     tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
     if t[tail][0] <= t_step:
@@ -308,6 +305,15 @@ def overshoot_pct(t, v, t_step):
     height = final - initial
     if abs(height) <= 1e-6 * np.max(np.abs(v)):
         raise MeasureError("no step: final level equals initial level")
+    return initial, final, height
+
+
+def overshoot_pct(t, v, t_step):
+    t, v = _check_wave(t, v, min_points=3)
+    _check_event(t, t_step, "step time")
+
+    # take levels before and after
+    initial, final, height = _step_levels(t, v, t_step)
 
     # find peak in step direction
     after = v[t >= t_step]
@@ -322,14 +328,7 @@ def settling_ns(t, v, t_step, fraction=0.01):
         raise MeasureError("settling fraction must lie between 0 and 1")
 
     # take levels before and after
-    initial = v[t < t_step][-1]
-    tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
-    if t[tail][0] <= t_step:
-        raise MeasureError("the step falls in the last 10% of the record, so no settled level is left")
-    final = v[tail].mean()
-    height = final - initial
-    if abs(height) <= 1e-6 * np.max(np.abs(v)):
-        raise MeasureError("no step: final level equals initial level")
+    initial, final, height = _step_levels(t, v, t_step)
 
     # find last sample outside band
     band = fraction * abs(height)
@@ -338,7 +337,7 @@ def settling_ns(t, v, t_step, fraction=0.01):
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if tail[last]:
+    if t[last] >= t[-1] - 0.1 * (t[-1] - t[0]):
         raise MeasureError(
             f"signal is outside {fraction * 100:.4g}% of the step in the last 10% of the record, so it never settles")
 
