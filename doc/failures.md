@@ -327,8 +327,7 @@ ncas that follows vcm by a fixed step, rather than a ratio of the supply,
 would keep the cascode's margin at ff_hot without taking the pair's at
 ss_hot.
 
-
-**DC gain at the hot corners (dc_gain).** The node B integrator gain is 19
+**DC gain at the hot corners (dc_gain), now met.** The node B integrator gain is 19
 at ss_hot and 24 at ff_hot against 100 (`cell`, `a0`), so each biquad loses
 about kq/A0 and the chain reads -3.2 dB at ss_hot (`ac`). The PMOS cascode
 was in triode at ss_hot (Vds 0.25 V against Vdsat 0.28 V). Attempt 1: a
@@ -348,7 +347,7 @@ at ss_hot (0.18 V against the 0.12 V budget), because their density must
 match the core's diode xn3 while that diode sets nbias. Once the Gm loop
 drives nbias, the tails can be widened about 2.2 times.
 
-**THD at the cold corners (thd).** The chain gave -30.2 dB at ss_cold and
+**THD at the cold corners (thd), now met.** The chain gave -30.2 dB at ss_cold and
 -31.7 dB at ff_cold at code 15 (`thd`), because the quad's third-order null
 was set at 27 C (-63.6 dB HD3 in `cell` at tt) and moved to -36 dB at
 -40 C. Every attempt below was run with nbias forced for 1.2 mS.
@@ -363,3 +362,35 @@ large-signal Gm at 100 mV stays within 0.8% of the small-signal Gm. With
 the present bias core the chain gives -36.1 dB at ss_cold and -38.5 dB at
 ff_cold at code 15 (`thd`), which meets the specification's -32 dB. The
 stretch -38 dB is missed at ss_cold by 1.9 dB.
+
+**Gain budget at ss_hot (cell_gain_budget).** The sum of k/A0 over the
+biquads and the I2V must stay at or below 0.1. Attempts:
+
+1. The linearised cell with nbias forced for 1.2 mS and vcm at 1.0 V gave
+   0.082 to 0.089 at ss_hot (attempt 2 of dc_gain above).
+2. With the Gm loop setting nbias and vcm at 1.018 V it reads 0.1015 at
+   ss_hot (`cell`).
+3. ncas 0.1 V lower, for the temperature drift, gave 0.135, and 0.05 V lower
+   gave 0.109 (`cell`, ss_hot), so ncas was restored.
+4. The load bias replicas (xn4, xn6, xp4, xp5) at three times their current
+   let the pbias line slew at start-up but lowered node B's gain at ss_hot
+   from 91 to 76, so the sum is 0.123. With them at their former current
+   and a start-up pull on pbias, the start-up aid and the release locked the
+   loop at tt (`startup`, tail 82% off), so the tripled replicas stay.
+
+**Coverage with mismatch (coverage_mismatch).** One of 20 samples reads
+6.68% (`ac`, sample 6), because code 15 sits at 97.3 MHz at tt and a
+sample with a 3% higher Gm lifts it to 106.7 MHz. The linearised cell has
+half the input capacitance of the quad, and the banks were scaled to put
+code 0 back at 254 MHz with the first bias core. Under the loop, Gm is
+1.2 mS at every corner and the band is 269 to 97 MHz, so the banks need
+about 8% more width. Not attempted yet.
+
+**Gm loop spread with mismatch (gm_loop_error_mismatch).** One sigma of the
+loop's Gm error over 20 samples is 3.27% against the 2% budget (`gmloop`).
+The replica is four full unit cells, whose loads and bleed devices add to
+the pairs' offset. Attempts: four cells at k = 0.5 gave 3.5% and at k = 1
+2.5% in a bench of the replica alone; loads of twice the width and length
+brought k = 1 to about 2%. The plan's replica with long, large loads, fed
+from the cell's own input stage, is the next step.
+
