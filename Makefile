@@ -3,14 +3,16 @@
 CONFIG := signoff/ambgmc.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
+# parallel ngspice runs, one thread each
+JOBS ?= 2
 BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb")).get("bench", [])))')
 
 CROSSED_CONFIG := records/crossed.toml
-CROSSED_BENCHES := cell cmfb startup ac
+CROSSED_BENCHES := cell cmfb startup gmloop ac
 CROSSED_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("$(CROSSED_CONFIG)", "rb")).get("corner", [])))')
 CROSSED_RECORD := doc/records/crossed.md
 
-.PHONY: all tt crossed test signoff clean layout $(addprefix tt-,$(BENCHES))
+.PHONY: all tt crossed test signoff clean gds layout $(addprefix tt-,$(BENCHES))
 
 all: tt
 
@@ -20,7 +22,7 @@ define simulate
 	@test -n "$(3)" || { echo "$(4): no corner found"; exit 1; }
 	@mkdir -p build && rm -rf build/signoff/$(4) build/$(4).status
 	@echo "$(4): signoff sim $(1) $(2) --corner $(3) --samples 0"
-	@{ signoff sim $(1) $(2) --corner $(3) --samples 0 -j 2 --out build/signoff/$(4); \
+	@{ signoff sim $(1) $(2) --corner $(3) --samples 0 -j $(JOBS) --out build/signoff/$(4); \
 	  echo $$? > build/$(4).status; } 2>&1 | tee build/$(4).log
 endef
 
@@ -60,11 +62,11 @@ crossed: layout
 	@{ echo "# Crossed corners"; echo; \
 	  echo "These corners lie inside the specification's ranges of supply, temperature and"; \
 	  echo "process, but the locked corner set does not cross them. \`make crossed\` runs the"; \
-	  echo "shortest bench of each block once at every corner of \`$(CROSSED_CONFIG)\`, from the"; \
-	  echo "schematic netlists, and this page keeps what signoff printed, missed and failed rows"; \
+	  echo "shortest bench of each block once at every corner of \`$(CROSSED_CONFIG)\`, with"; \
+	  echo "biquad 3 extracted from its layout, and this page keeps what signoff printed, missed and failed rows"; \
 	  echo "included. CI does not run it."; echo; \
 	  echo "| Run | |"; echo "|---|---|"; \
-	  echo "| Command | \`signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2\` |"; \
+	  echo "| Command | \`signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS)\` |"; \
 	  echo "| Date | $$(date -u '+%Y-%m-%d %H:%M UTC') |"; \
 	  echo "| Revision | $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells benches measure signoff records 2>/dev/null || echo ', with local changes') |"; \
 	  echo "| signoff exit status | $$(cat build/crossed.status) |"; echo; \
@@ -78,14 +80,17 @@ crossed: layout
 test:
 	$(PYTHON) -m pytest tests
 
-# Draw biquad 3, write its LVS reference without the cells' wire estimates,
-# and extract it with its parallel fingers merged for the chain's benches
-layout:
+# Draw biquad 3 and write its LVS reference without the cells' wire estimates
+gds:
 	$(PYTHON_EXE) layout/ambgmc_biquad3.py
 	mkdir -p build/lvs
 	for cell in ambgmc_ota ambgmc_cmfb ambgmc_bank; do \
 	  grep -v '^cwire' cells/$$cell.spice > build/lvs/$$cell.spice; \
 	done
+
+# Extract biquad 3 with its parallel fingers merged for the chain's benches
+# (signoff extract refuses a layout that does not match its schematic)
+layout: gds
 	signoff extract signoff/ambgmc_biquad3.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/ambgmc_biquad3.spice build/extracted/ambgmc_biquad3_merged.spice
 

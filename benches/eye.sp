@@ -1,7 +1,9 @@
 ambgmc eye at 155 and 270 Mb/s
 .include ambgmc_fixture.spice
 
-* PRBS7 sources of 270 bits, 300 mVpp differential, picked by vselect
+* PRBS7 sources of 143 bits (16 lead-in bits, then one whole period of 127,
+* which holds every run of up to 7 equal bits), 300 mVpp differential,
+* picked by vselect
 .param vincm=0 vamp=0.15
 .subckt prbs155 sigp sign
 .include prbs7_155.inc
@@ -83,8 +85,8 @@ foreach rate 155 270
   alter vcode1 dc = $&bit1
   alter vcode2 dc = $&bit2
   alter vcode3 dc = $&bit3
-  let tstop = 270 * bitperiod
-  tran 20p $&tstop 0 40p
+  let tstop = 143 * bitperiod
+  tran 20p $&tstop 0 100p
   let vout = v(outp) - v(outn)
   set name = "eye_$rate"
   wrdata {$name}.txt vout

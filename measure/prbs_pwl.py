@@ -33,7 +33,7 @@ def pwl_source(name, node, points, high, low):
 def main():
     parser = argparse.ArgumentParser(description="Write a differential PRBS7 PWL include for ngspice.")
     parser.add_argument("--rate", type=float, required=True, help="bit rate in b/s")
-    parser.add_argument("--bits", type=int, default=LEAD_IN_BITS + 2 * 127, help="number of bits")
+    parser.add_argument("--bits", type=int, default=LEAD_IN_BITS + 127, help="number of bits")
     parser.add_argument("--edge", type=float, default=50e-12, help="0-100%% edge time in s")
     parser.add_argument("--output", type=Path, required=True, help="include file to write")
     args = parser.parse_args()

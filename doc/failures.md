@@ -213,6 +213,16 @@ creeps from 229 to 280 mV between 5 and 35 ns after the edge. The step from
 `step` deck now runs both steps, `step_settling` judges the full-swing step,
 and `step_settling_overdrive` prints the other as a stretch row.
 
+**Eye bench past its time limit.** In CI the `eye` runs at tt and ss_cold
+stopped at the 15-minute limit and gave no value. With the extracted
+biquad 3 each transient ran 270 bits (16 lead-in bits and two periods of
+PRBS7) with a 40 ps maximum step, and a run of 143 bits at 40 ps also
+passed 15 minutes at tt on this machine under load. The pattern is now 16
+lead-in bits and one period of 127, which holds every run of up to 7 equal
+bits, and the maximum step is 100 ps, a 37th of the 270 Mb/s bit. The run
+at tt took 6 minutes and read 99.8% at 155 Mb/s and 99.9% at 270 Mb/s
+(`signoff sim signoff/ambgmc.toml eye --corner tt`).
+
 ## Layout
 
 **Contacts off the manufacturing grid.** The first GDS had 266 licon and 552
@@ -283,6 +293,12 @@ single quiet line (ncas), and the extraction gave 5.1 fF from an to outp
 against 0.4 fF from ap to outn. That coupling ties one side of node A to
 the other side of node B and unbalances the pair. pbias now sits between
 ncas and outp as well, and the coupling is 3.4 fF.
+
+**Layout fault refused before LVS.** The planted open in the bank's sd
+trunks was built with `make layout`, and `signoff extract`, which that
+target runs, already refused the mismatched layout, so signoff read a failed
+build as no catch. The fault now builds with `make gds`, which only draws
+the block and writes its LVS reference, and the LVS check catches it.
 
 ## Open
 
@@ -378,19 +394,32 @@ biquads and the I2V must stay at or below 0.1. Attempts:
    and a start-up pull on pbias, the start-up aid and the release locked the
    loop at tt (`startup`, tail 82% off), so the tripled replicas stay.
 
-**Coverage with mismatch (coverage_mismatch).** One of 20 samples reads
-6.68% (`ac`, sample 6), because code 15 sits at 97.3 MHz at tt and a
-sample with a 3% higher Gm lifts it to 106.7 MHz. The linearised cell has
-half the input capacitance of the quad, and the banks were scaled to put
-code 0 back at 254 MHz with the first bias core. Under the loop, Gm is
-1.2 mS at every corner and the band is 269 to 97 MHz, so the banks need
-about 8% more width. Not attempted yet.
+**Coverage with mismatch (coverage_mismatch), now met.** One of 20 samples
+read 6.68% (`ac`, sample 6), because code 15 sat at 97.3 MHz at tt and that
+sample's Gm, 9% high through the Gm loop's spread below, lifted it to
+106.7 MHz. The linearised cell has half the input capacitance of the quad,
+and the banks had been scaled to put code 0 back at 254 MHz with the first
+bias core. Under the loop, Gm is 1.2 mS at every corner and the band was
+269 to 97 MHz. Attempt 1: all six bank widths 1.10 times wider. Code 15 now
+sits at 89.7 MHz and code 0 at 256.6 MHz at tt, and the 20 samples read 4.0
+to 4.7% (`signoff sim signoff/ambgmc.toml ac --corner tt --samples 20`, with
+biquad 3 extracted). The five corners read 4.0 to 4.7%, and biquad3_q stays
+0.99 to 1.04 (`biquad`, extracted).
 
 **Gm loop spread with mismatch (gm_loop_error_mismatch).** One sigma of the
 loop's Gm error over 20 samples is 3.27% against the 2% budget (`gmloop`).
 The replica is four full unit cells, whose loads and bleed devices add to
 the pairs' offset. Attempts: four cells at k = 0.5 gave 3.5% and at k = 1
 2.5% in a bench of the replica alone; loads of twice the width and length
-brought k = 1 to about 2%. The plan's replica with long, large loads, fed
-from the cell's own input stage, is the next step.
+brought k = 1 to about 2%. In the whole loop the sigma is 3.11% at tt
+(`signoff sim signoff/ambgmc.toml gmloop --corner tt --samples 20`), with one
+sample 9.3% high. Attempt 4: the replica's loads and bleed at twice the width
+and length (same W/L) in the loop itself. At L 2 and 1 the loads no longer
+carried the tails' current at the same gate voltages, the CMFB ran out of
+range and the replica's outputs railed: Gm read 52% high at tt, and at
+ff_cold the loop had no crossover (`gmloop`, five corners). The change was
+reverted. The remaining error is mostly the four replica pairs' offset
+against dV = 100 mV. A wider dV costs the cell's linearity at the loop's
+operating point, and more replica cells cost supply current (13.1 of
+14 mA at tt).
 
