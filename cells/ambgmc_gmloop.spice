@@ -79,8 +79,10 @@ xsb pbias sg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * rp rises only when Gm is too high, so pulling nctl down on a high rp acts
 * with the loop's own sign.
 * kh falls when xk1 at rp carries less than a quarter of xk1r at vcm, and
-* xk5 with xk6 then pull nctl down. xk6 keeps them off while the start-up
-* aid below runs, so the two never pull against each other.
+* xk5 with xk6 then pull nctl down. xk6 lets them act only while the tails
+* carry more than about twice their current (sh low). With the tails short
+* of current and the loads strong, rp can also sit high during start-up, and
+* a release enabled there held nctl against the start-up aid.
 xk1r kr vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference at vcm
 xk2r kr kr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk1 kh rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xk1r
@@ -88,9 +90,11 @@ xk2 kh kr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1
 xk3 kl kh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk4 kl eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; about 0.5 uA
 xk5 nctl kl kd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk6 kd sgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xki1 sgn sg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sgn is sg inverted
-xki2 sgn sg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk6 kd shn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh1 sh ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; matches xsp
+xsh2 sh nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trips well above the tails' own density
+xki1 shn sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shn is sh inverted
+xki2 shn sh vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dominant pole of the loop
 xcn vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=130 l=20 ad=37.7 as=37.7 pd=260.58 ps=260.58 ; about 20 pF beside the tails' gates

@@ -300,6 +300,41 @@ target runs, already refused the mismatched layout, so signoff read a failed
 build as no catch. The fault now builds with `make gds`, which only draws
 the block and writes its LVS reference, and the LVS check catches it.
 
+## Crossed corners
+
+`make crossed` runs the shortest bench of each block at the crossings of
+process, supply, temperature and passives that the locked corners leave out
+(`doc/records/crossed.md`).
+
+**Start-up hunting at ff_cold_rc_high.** At ff, 1.98 V, -40 C with resistors
+and capacitors high, the filter tail was 82% short of its current at the end
+of the `startup` record after a 1 us ramp with 15 pF on rext. The rext
+current had settled, but the replica's outputs sat near vdd while the tails
+carried a quarter of their current. The latch release read the high rp as a
+Gm too high and pulled nctl down, the start-up aid's detector sat at its
+threshold and pulled nctl up, and the two held the tails there for 2.5 us.
+The release is now enabled by a detector of its own (xsh1, xsh2), which lets
+it act only while the tails carry well above their own density, as in the
+state that it exists for. The tail now settles within 5% in 2.2 to 3.5 us at
+every locked and crossed corner, startup reads at most 0.83% at the crossed
+corners and 2.50% at ss_hot (3.00% before), and an operating point started
+from nbias at 1.4 V at tt, ss_hot and ff_cold comes out at the normal point.
+
+**Listed, not mended.** These rows miss at crossed corners only, and are
+recorded here and in `signoff/pending`:
+
+| Row | Crossed corner | Figure | Limit |
+|---|---|---|---|
+| dc_gain_input_cm | ss_hot_rc_low, source 0.1 V above vcm | -1.79 dB | -1.5 dB |
+| cell_gain_budget | ff_hot_lovdd | 0.165 | 0.1 |
+| gm_loop_amplifier_high | ff_hot_lovdd | 13 mV | 50 mV |
+| vcm_range | ff_hot_lovdd | 0.9999 V | 1.0 V |
+
+The first two come from node B's gain when hot (cell_gain_budget under Open
+below). At 1.62 V, 125 C and fast devices the error amplifier drives nbias
+within 13 mV of its output stage's limit, and vcm sits 0.1 mV under the
+varactor gates' range.
+
 ## Open
 
 **Cut-off drift over temperature (temperature_drift).** At 1.8 V the unit
@@ -329,19 +364,48 @@ Attempts:
    125 C (`cell`, `gm_drift_pct`), and the cut-off drift fell to 6.9% at tt,
    6.2% at ss_hot and 8.4% at ff_hot (`tempco`). The worst code is code 0,
    whose node capacitance has the largest fixed share: the cell's output
-   capacitance rises from 43.7 fF at -40 C to 58.2 fF at 125 C at ff_hot,
-   because the NMOS cascode keeps only 14 mV above saturation there (ncas is
-   0.87 vdd and rises with the supply faster than vcm).
+   capacitance rises from 43.7 fF at -40 C to 58.2 fF at 125 C at ff_hot.
+   At 1.98 V the cell keeps only 14 mV above saturation there (ncas is 0.87
+   vdd and rises with the supply faster than vcm), which was taken for the
+   cause. The probe below shows that it is not the cause at 1.8 V.
 5. ncas lowered by 0.1 V at tt. The cascode's margin at ff_hot and 125 C rose
    and the output capacitance fell from 58.2 to 50.6 fF, but the input pair
    then lost its margin at ss_hot and node B's gain there fell from 91 to 75,
    so cell_gain_budget failed. Halfway (0.05 V) gave 52.8 fF and a gain of
    86 at ss_hot, still over the gain budget, and ncas was restored.
 
-The drift is now a capacitance drift at code 0, no longer a Gm drift. An
-ncas that follows vcm by a fixed step, rather than a ratio of the supply,
-would keep the cascode's margin at ff_hot without taking the pair's at
-ss_hot.
+The drift is now a capacitance drift at code 0, no longer a Gm drift. With
+the banks 1.10 times wider (coverage_mismatch below) it reads 7.01% at tt,
+6.73% at ss_hot and 8.72% at ff_hot (`signoff sim signoff/ambgmc.toml
+tempco`). The `tempco` bench runs at 1.8 V, and an operating-point probe at
+ff, 1.8 V and 125 C shows the NMOS cascode 75 mV above saturation and every
+other device of the cell at least 50 mV above it, so the 14 mV seen at
+ff_hot is a 1.98 V effect and not the cause of the drift. At 1.8 V the
+cell's output capacitance still rises from 44.5 fF at -40 C to 56.9 fF at
+125 C (ff) and from 50.1 to 57.8 fF between 27 and 125 C (tt), while node
+B's a0 falls from 175 to 116 (`cell`). That points at the large load and
+bleed drains (lp, bp) and the pair drains (dn) seen through cascodes whose
+intrinsic gain falls when hot, which a lower ncas does not remove. A longer
+PMOS cascode or smaller load drains would be the next attempt. A probe of
+the cell alone (`cell` deck with a copy of the cell) rules both out: a PMOS
+cascode of L 1.0, the loads and bleed at half their W and L, and an NMOS
+cascode of L 0.5 changed the rise from -40 to 125 C at ff and 1.8 V from
+12.4 fF to 11.6, 12.1 and 26.1 fF. The NMOS cascode's gate capacitance to its
+drain rises as its Vds margin shrinks with Vt when hot, and its margin is
+vcm - ncas + Vt, so a wider or longer cascode does not help.
+
+6. A positive temperature coefficient of the Gm target, to cancel the
+   capacitance drift. Each dV unit of the reference string got a segment of
+   res_xhigh_po (W 2.85, L 2.2, about 15% of the unit) in series, whose body
+   falls with temperature faster than res_high_po, so vref/dV rose 1.44%
+   from -40 to 125 C at ff and the loop's Gm 1.3%. Both resistors move alike
+   over the resistor corners (vref/dV 1.988 to 2.023 over all corners). Code
+   0's drift at ff_hot fell only from 8.70% to 7.82%, the Gm error at ff_hot
+   rose to 1.5% of the 2% budget (`gmloop`), and the operating point of the
+   `tempco` runs needed ngspice's transient fallback 15 to 32 times per run
+   against once, and came out dead at code 4 and at a wrong point at code 11
+   at 27 C (ff). The xhigh_po body's voltage terms make the string hard to
+   solve. The change was reverted.
 
 **DC gain at the hot corners (dc_gain), now met.** The node B integrator gain is 19
 at ss_hot and 24 at ff_hot against 100 (`cell`, `a0`), so each biquad loses
@@ -413,7 +477,9 @@ the pairs' offset. Attempts: four cells at k = 0.5 gave 3.5% and at k = 1
 2.5% in a bench of the replica alone; loads of twice the width and length
 brought k = 1 to about 2%. In the whole loop the sigma is 3.11% at tt
 (`signoff sim signoff/ambgmc.toml gmloop --corner tt --samples 20`), with one
-sample 9.3% high. Attempt 4: the replica's loads and bleed at twice the width
+sample 9.3% high, and 3.35% with one sample 9.5% high once the release
+detector of the crossed corners below was added (the added devices change
+every sample's draw). Attempt 4: the replica's loads and bleed at twice the width
 and length (same W/L) in the loop itself. At L 2 and 1 the loads no longer
 carried the tails' current at the same gate voltages, the CMFB ran out of
 range and the replica's outputs railed: Gm read 52% high at tt, and at
