@@ -47,7 +47,7 @@ def main():
     # gather every value by row and corner
     table = {}
     for record in csv.DictReader(values.open()):
-        corner = record["where"].split()[0]
+        corner = record["where"].replace(",", " ").split()[0]
         if corner not in CORNERS:
             sys.exit(f"results_table: unknown corner in {record['where']!r}")
         table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))

@@ -29,45 +29,79 @@ chain is simulated with its extracted netlist.
 
 ## Results
 
-The figures below were read from the bench logs of one run of `.ci/run` on a
-fresh clone of this revision (2026-12-20), with biquad 3 as its extracted
-layout in every chain bench and the other blocks as schematics with
-estimated wire loads. That run had not finished its last benches (`cell`,
-the Gm loop's mismatch samples and the planted faults) when this page was
-written, so those rows are not in the table; `python3 doc/results_table.py`
-prints every row after a whole `signoff run signoff/ambgmc.toml`. The model
-rows are not built yet.
+The table comes from one run of `.ci/run` on a fresh clone of revision
+c0c74f4 (2026-12-21), printed by `python3 doc/results_table.py` from that
+run's `values.csv`. Each figure is the worst at its corner, over every code,
+input common mode and mismatch sample that the row covers. Every bench that
+runs the whole filter (`ac`, `tempco`, `thd`, `noise`, `supply`, `step`,
+`eye`, `startup`, `gmloop`) used the extracted biquad 3 with the other
+blocks as schematics with estimated wire loads, and signoff labels these
+figures "schematic" because not every block is drawn. The `cell` and
+`cmfb` benches use schematics only. biquad3_q is the extracted block alone,
+from `signoff run signoff/ambgmc_biquad3.toml` in the same run. Stretch rows
+gate nothing. The model rows are not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| coverage | <= 6 % | 4.02 | 4.08 | 3.41 | 4.08 | 3.79 |
-| coverage_mismatch (20 samples) | <= 6 % | 6.68 | | | | |
-| temperature_drift | <= 8 % | 7.65 | | 7.37 | | 9.49 |
-| group_delay | <= 0.5 ns | 0.076 | 0.120 | 0.339 | 0.139 | 0.124 |
-| dc_gain | -1.5 to 1.5 dB | -0.49 | -0.51 | -1.04 | -0.44 | -0.66 |
-| thd (codes 0, 7, 15) | <= -32 dB | -44.0 | -36.6 | -42.2 | -37.0 | -48.3 |
-| thd_mismatch (10 samples, code 15) | <= -32 dB | -36.1 | | | | |
-| noise | <= 1.0 mV | 0.800 | 0.669 | 0.880 | 0.675 | 0.953 |
-| supply_current | <= 14 mA | 13.09 | | | | |
-| step | <= 5 % | 0.031 | 0.111 | 1.28 | 0.012 | 0.001 |
-| step_settling | <= 8.5 ns | 5.17 | 5.36 | 7.34 | 5.19 | 6.44 |
-| cmfb_phase_margin | >= 45 deg | 68.0 | 82.1 | 74.1 | 74.1 | 66.5 |
-| gm_loop_phase_margin | >= 45 deg | 98.8 | 96.8 | 96.1 | 95.4 | 95.4 |
-| gm_loop_error | -2 to 2 % | 0.10 | 0.06 | 0.02 | 0.63 | 0.33 |
-| vcm_range | 1.0 to 1.2 V | 1.101 | 1.061 | 1.018 | 1.172 | 1.139 |
-| startup | <= 5 % | 0.011 | 0.097 | 3.00 | 0.060 | 0.001 |
-| biquad3_q (drawn block) | 0.98 to 1.06 | 1.043 | 1.039 | 1.003 | 1.030 | 1.035 |
+| coverage | <= 6 % | 4.63 | 4.65 | 4.02 | 4.25 | 4.43 |
+| coverage_mismatch | <= 6 % | 4.73 |  |  |  |  |
+| temperature_drift | <= 8 % | 7 |  | 6.73 |  | 8.74 |
+| group_delay | <= 0.5 ns | 0.0766 | 0.121 | 0.34 | 0.141 | 0.121 |
+| group_delay_mismatch | <= 0.5 ns | 0.136 |  |  |  |  |
+| dc_gain | >= -1.5 and <= 1.5 dB | -0.487 | -0.515 | -1.04 | -0.436 | -0.646 |
+| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -0.88 |  |  |  |  |
+| thd | <= -32 dB | -43.5 | -36.1 | -41.8 | -36.6 | -48.1 |
+| thd_mismatch | <= -32 dB | -36.3 |  |  |  |  |
+| thd_stretch | <= -38 dB (stretch) | -43.5 | -36.1 | -41.8 | -36.6 | -48.1 |
+| noise | <= 1.0 mV | 0.775 | 0.648 | 0.854 | 0.654 | 0.923 |
+| supply_current | <= 14 mA | 13.1 |  |  |  |  |
+| eye | >= 90 % | 99.9 |  |  |  |  |
+| step | <= 5 % | 0.0328 | 0.111 | 1.26 | 0.0116 | 0.00124 |
+| cmfb_phase_margin | >= 45 deg | 68 | 83 | 75.1 | 67.1 | 54.4 |
+| gm_loop_phase_margin | >= 45 deg | 98.8 | 96.9 | 96.1 | 95.4 | 95.4 |
+| startup | <= 5 % | 0.00931 | 0.0974 | 2.5 | 0.000817 | 0.00156 |
+| model_cutoff | <= 5 % | not run |  |  |  |  |
+| model_delay_all_codes | <= 0.5 ns (stretch) | not run |  |  |  |  |
+| coverage_input_cm | <= 6 % | 4.63 | 4.68 | 4.01 | 4.27 | 4.45 |
+| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.586 | -0.686 | -1.43 | -0.617 | -0.689 |
+| group_delay_input_cm | <= 0.5 ns | 0.0766 | 0.122 | 0.425 | 0.141 | 0.122 |
+| thd_input_cm | <= -32 dB | -43.4 | -35.9 | -40.4 | -36.5 | -47.8 |
+| cell_gm | >= 1.164 and <= 1.236 mS (stretch) | 1.2 | 1.2 | 1.2 | 1.21 | 1.2 |
+| cell_gm_input_cm | >= 1.164 and <= 1.236 mS (stretch) | 1.19 | 1.18 | 1.24 | 1.18 | 1.2 |
+| cell_gm_input_cm_high | >= 1.164 and <= 1.236 mS (stretch) | 1.21 | 1.21 | 1.15 | 1.23 | 1.2 |
+| cell_a0 | >= 100 (stretch) | 176 | 154 | 76.1 | 185 | 157 |
+| cell_gain_budget | <= 0.1 | 0.0532 | 0.0607 | 0.123 | 0.0507 | 0.0599 |
+| cell_hd3 | <= -42 dB (stretch) | -50.4 | -42.1 | -52.1 | -43.3 | -65.9 |
+| cell_phase | <= 3 deg (stretch) | 2.79 | 3 | 2.72 | 2.86 | 2.66 |
+| cell_saturation | >= 50 mV (stretch) | 45.9 | 27.8 | 25.6 | 34.2 | 14.2 |
+| cell_pcas | >= 0.25 V (stretch) | 0.977 | 0.692 | 0.711 | 1.22 | 1.25 |
+| cell_cmfb_line | >= 0 mV (stretch) | 651 | 403 | 510 | 799 | 896 |
+| cell_gm_drift | <= 6 % (stretch) | 0.335 | 0.326 | 0.326 | 0.324 | 0.324 |
+| gm_loop_error | >= -2 and <= 2 % | 0.1 | 0.0625 | 0.0167 | 0.625 | 0.332 |
+| gm_loop_error_mismatch | <= 2 % | 3.35 |  |  |  |  |
+| gm_loop_amplifier_low | >= 50 mV | 368 | 502 | 316 | 417 | 154 |
+| gm_loop_amplifier_high | >= 50 mV | 406 | 418 | 125 | 643 | 269 |
+| gm_loop_amplifier_low_mismatch | >= 50 mV | 351 |  |  |  |  |
+| gm_loop_amplifier_high_mismatch | >= 50 mV | 382 |  |  |  |  |
+| vcm_range | >= 1.0 and <= 1.2 V | 1.1 | 1.06 | 1.02 | 1.17 | 1.14 |
+| eye_cold | >= 90 % |  | 99.4 |  |  |  |
+| step_settling | <= 8.5 ns | 5.19 | 5.38 | 7.33 | 5.2 | 6.45 |
+| step_settling_overdrive | <= 8.5 ns (stretch) | 22.5 | 52.7 | 7.51 | 23.8 | 5.8 |
+| startup_max_pad | <= 5 % | 0.00931 | 0.0974 | 2.36 | 0.000817 | 0.00156 |
+| startup_max_pad_slow | <= 5 % | 0.000289 | 0.00012 | 6.4e-05 | 0.0003 | 0.000237 |
+| biquad3_q (drawn block, extracted) | >= 0.98 and <= 1.06 | 1.04 | 1.03 | 0.994 | 1.02 | 1.03 |
 
-The biquad3_q figures come from `signoff run signoff/ambgmc_biquad3.toml` on
-the same layout. The Gm loop's spread over 20 mismatch samples was 3.27%
-(1 sigma) in a separate `signoff sim ... gmloop --samples 20` run of the
-loop, against the 2% budget.
+`signoff run signoff/ambgmc.toml` ended SIGNOFF OPEN: every row met except
+temperature_drift (8.74% at ff_hot), cell_gain_budget (0.123 at ss_hot),
+gm_loop_error_mismatch (3.35%) and the unbuilt model rows, which are listed
+with their reasons, best figures and recorded attempts in `signoff/pending`
+(printed by CI) and `doc/failures.md`. `signoff/ambgmc_biquad3.toml` ended
+SIGNOFF PASS (DRC, LVS, extraction, biquad3_q and its planted layout fault).
 
-Rows not met, and parts not yet built (the Verilog-A model, its planted
-fault and the datasheet), are listed with their reasons and best figures in
-`signoff/pending`, which CI prints. The drawn biquad 3 passes its own
-sign-off (`signoff/ambgmc_biquad3.toml`: DRC, LVS, extraction and biquad3_q
-from 1.00 to 1.04 at the five corners).
+`make crossed` runs the shortest bench of each block at the crossings of
+process, supply, temperature and passives that the locked corners leave out.
+Its record is `doc/records/crossed.md`, and the rows that miss only there are
+listed in `doc/failures.md` and `signoff/pending`.
 
 ## Commands
 

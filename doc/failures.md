@@ -457,6 +457,13 @@ biquads and the I2V must stay at or below 0.1. Attempts:
    from 91 to 76, so the sum is 0.123. With them at their former current
    and a start-up pull on pbias, the start-up aid and the release locked the
    loop at tt (`startup`, tail 82% off), so the tripled replicas stay.
+5. The replicas back at their former current, once the release no longer
+   fought the start-up aid (crossed corners below). The sum fell to 0.1025
+   at ss_hot (node B's gain 91.5, `cell`), still over 0.1, and the filter
+   tail then settled within 5% only 3.8 to 4.4 us after a 1 us ramp at
+   ss_cold, ss_hot, ss_hot_rc_low and ff_hot_lovdd, against 2.2 to 3.5 us
+   with the tripled replicas, which is too late for the `startup` record.
+   The tripled replicas stay.
 
 **Coverage with mismatch (coverage_mismatch), now met.** One of 20 samples
 read 6.68% (`ac`, sample 6), because code 15 sat at 97.3 MHz at tt and that
