@@ -80,7 +80,7 @@ xsb pbias sg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * with the loop's own sign.
 * kh falls when xk1 at rp carries less than a quarter of xk1r at vcm, and
 * xk5 with xk6 then pull nctl down. xk6 lets them act only while the tails
-* carry more than about twice their current (sh low). With the tails short
+* carry three to six times their current (sh low). With the tails short
 * of current and the loads strong, rp can also sit high during start-up, and
 * a release enabled there held nctl against the start-up aid.
 xk1r kr vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference at vcm
@@ -92,7 +92,7 @@ xk4 kl eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1
 xk5 nctl kl kd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk6 kd shn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsh1 sh ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; matches xsp
-xsh2 sh nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trips well above the tails' own density
+xsh2 sh nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trips at three to six times the tails' current
 xki1 shn sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shn is sh inverted
 xki2 shn sh vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -314,8 +314,8 @@ carried a quarter of their current. The latch release read the high rp as a
 Gm too high and pulled nctl down, the start-up aid's detector sat at its
 threshold and pulled nctl up, and the two held the tails there for 2.5 us.
 The release is now enabled by a detector of its own (xsh1, xsh2), which lets
-it act only while the tails carry well above their own density, as in the
-state that it exists for. The tail now settles within 5% in 2.2 to 3.5 us at
+it act only while the tails carry three to six times their current (a DC
+sweep of nbias at the five corners), as in the state that it exists for. The tail now settles within 5% in 2.2 to 3.5 us at
 every locked and crossed corner, startup reads at most 0.83% at the crossed
 corners and 2.50% at ss_hot (3.00% before), and an operating point started
 from nbias at 1.4 V at tt, ss_hot and ff_cold comes out at the normal point.
