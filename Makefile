@@ -12,7 +12,11 @@ CROSSED_BENCHES := cell cmfb startup gmloop ac
 CROSSED_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("$(CROSSED_CONFIG)", "rb")).get("corner", [])))')
 CROSSED_RECORD := doc/records/crossed.md
 
-.PHONY: all tt crossed test signoff clean gds layout $(addprefix tt-,$(BENCHES))
+MODEL_RECORDS := records/model.toml
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+.PHONY: all tt crossed test signoff clean gds layout records record-tuning record-thd record-eye \
+	record-signoff datasheet $(addprefix tt-,$(BENCHES))
 
 all: tt
 
@@ -76,6 +80,41 @@ crossed: layout
 	} > $(CROSSED_RECORD)
 	@echo "crossed: recorded in $(CROSSED_RECORD)"
 	$(call verdict,crossed)
+
+# Run bench $(1) of $(MODEL_RECORDS) at corners $(2), $(3) at once, and write record $(4).
+# The collector writes the record before it judges the run, so a failed run is kept too.
+define record
+	@mkdir -p build/records && rm -rf build/records/$(4) build/records/$(4).status
+	@echo "$(4): signoff sim $(MODEL_RECORDS) $(1) --corner $(2) --samples 0 -j $(3) --out build/records/$(4)"
+	@{ signoff sim $(MODEL_RECORDS) $(1) --corner $(2) --samples 0 -j $(3) --out build/records/$(4); \
+	  echo $$? > build/records/$(4).status; } 2>&1 | tee build/records/$(4).log
+	$(PYTHON) model/records.py collect-$(4) build/records/$(4) --status $$(cat build/records/$(4).status) \
+	  --command "signoff sim $(MODEL_RECORDS) $(1) --corner $(2) --samples 0 -j $(3) --out build/records/$(4)"
+endef
+
+# Record the model's tuning at every corner, codes 0, 7 and 15 also on transistors
+record-tuning: layout
+	$(call record,record_tuning,$(RECORD_CORNERS),5,tuning)
+
+# Record the model's distortion at tt, one point also on transistors
+# Its bench runs up to five ngspice processes itself, so it runs alone.
+record-thd: layout
+	$(call record,record_thd,tt,1,thd)
+
+# Run the eye bench at tt and record its eye diagrams
+record-eye: layout
+	$(PYTHON) doc/record_eye.py
+
+records: record-tuning record-thd record-eye
+
+# Record both sign-off runs, after signoff run on both configurations
+record-signoff:
+	$(PYTHON) doc/record_signoff.py build/signoff/ambgmc
+	$(PYTHON) doc/record_signoff.py build/signoff/ambgmc_biquad3
+
+# Build the datasheet from the committed records
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 test:
 	$(PYTHON) -m pytest tests

@@ -69,9 +69,10 @@ corner and gate nothing.
    * - 7
      - A phase-free model misses the transistor cut-off by 12% at code 0.
      - serious
-     - Model transconductor with a second pole on an internal node.
-     - row ``model_cutoff`` (the model is not built yet and the row is
-       pending)
+     - Model transconductor with a second pole on an internal node, fitted
+       at each corner from the cell's phase, with a fit for each cell size
+       and a series branch on each output for the output stack's inner node.
+     - row ``model_cutoff`` at every corner (``model`` bench)
    * - 8
      - The first bench budget needs about 75 minutes on 2 cores.
      - minor

@@ -22,7 +22,7 @@ def main():
     other = []
     count = 0
 
-    # group fingers by terminals, model and length; drain and source may swap
+    # group equal fingers by terminals, model, length and width; drain and source may swap
     for line in lines:
         if not line.startswith("X"):
             other.append(line)
@@ -36,26 +36,27 @@ def main():
             drain, source = source, drain
             params["ad"], params["as"] = params["as"], params["ad"]
             params["pd"], params["ps"] = params["ps"], params["pd"]
-        key = (drain, gate, source, bulk, model, params["l"])
-        total = devices.setdefault(key, dict.fromkeys(("w",) + AREA_KEYS, 0.0))
-        for item in ("w",) + AREA_KEYS:
+        key = (drain, gate, source, bulk, model, params["l"], params["w"])
+        total = devices.setdefault(key, dict.fromkeys(AREA_KEYS, 0.0))
+        for item in AREA_KEYS:
             total[item] += float(params[item])
-        total.setdefault("widths", set()).add(params["w"])
-        total["nf"] = total.get("nf", 0) + 1
+        total["fingers"] = total.get("fingers", 0) + 1
 
     # write the merged devices where the fingers stood
+    # Each group is one finger with m copies, so the models bin on the drawn
+    # finger width as in the fingered netlist. Its diffusion is the group's
+    # mean, and mult scales the mismatch as for the whole width.
     if not devices or not any(line.startswith(".ends") for line in other):
         sys.exit("merge_fingers: no devices or no .ends in " + source_path)
     with open(target_path, "w") as target:
         for line in other:
             if line.startswith(".ends"):
                 for index, (key, total) in enumerate(devices.items()):
-                    drain, gate, source, bulk, model, length = key
-                    sizes = " ".join(f"{item}={total[item]:.6g}" for item in AREA_KEYS)
-                    # Keep the finger count where the fingers are equal, so the
-                    # models bin on the drawn finger width.
-                    fingers = f" nf={total['nf']}" if len(total["widths"]) == 1 else ""
-                    target.write(f"XM{index} {drain} {gate} {source} {bulk} {model} {sizes} w={total['w']:.6g} l={length}{fingers}\n")
+                    drain, gate, source, bulk, model, length, width = key
+                    fingers = total["fingers"]
+                    sizes = " ".join(f"{item}={total[item] / fingers:.6g}" for item in AREA_KEYS)
+                    copies = f" m={fingers} mult={fingers}" if fingers > 1 else ""
+                    target.write(f"XM{index} {drain} {gate} {source} {bulk} {model} {sizes} w={width} l={length}{copies}\n")
             target.write(line + "\n")
     print(f"merge_fingers: {count} fingers into {len(devices)} devices, {target_path}")
 

@@ -103,6 +103,45 @@ process, supply, temperature and passives that the locked corners leave out.
 Its record is `doc/records/crossed.md`, and the rows that miss only there are
 listed in `doc/failures.md` and `signoff/pending`.
 
+## Model
+
+`model/` holds a Verilog-A model of the filter for OpenVAF and ngspice. The
+transconductor (`ambgmc_ota.va`) has Gm, a third-order term, a second pole
+on an internal node, output conductance, input and output capacitance and a
+series branch (cs through rs) on each output for the inner node of its
+output stack. The bank (`ambgmc_bank.va`) switches among its 16
+capacitances per side by its code pins. `ambgmc_model.spice` wires them as
+the chain is wired, into the subcircuit `ambgmc_model`, which has the pins
+of `ambgmc`. The `model` bench fits every parameter at each corner from
+simulations of the blocks (each transconductor size, the banks, the CMFB
+inputs, with the Gm loop setting the bias and the wiring of the extracted
+biquad 3), runs the model at all 16 codes and the transistor chain at codes
+0, 7 and 15, and prints `fc_error_pct` and `gd_variation_ns`.
+
+To use the model in your own ngspice chain, compile the two sources and
+include the netlist with the parameter set of your corner, which
+`make record-tuning` writes to `model/params/`:
+
+```
+openvaf model/ambgmc_ota.va -o ambgmc_ota.osdi
+openvaf model/ambgmc_bank.va -o ambgmc_bank.osdi
+```
+
+```
+.include model/ambgmc_model.spice
+.include model/params/tt.spice
+.control
+pre_osdi ambgmc_ota.osdi
+pre_osdi ambgmc_bank.osdi
+.endc
+xfilter inp inn outp outn code0 code1 code2 code3 rext vcm vdd vss ambgmc_model
+```
+
+The model holds vcm with an ideal source and does not model rext, the
+supply current, noise, start-up or the common-mode loops. Its only
+nonlinearity is the third-order term, so it gives HD3 and not HD2 or hard
+compression.
+
 ## Commands
 
 Run every bench at the typical corner and print every figure, met or missed

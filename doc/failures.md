@@ -300,6 +300,18 @@ target runs, already refused the mismatched layout, so signoff read a failed
 build as no catch. The fault now builds with `make gds`, which only draws
 the block and writes its LVS reference, and the LVS check catches it.
 
+**Merged netlist binned the fingers on their whole width.** The chain's
+benches run biquad 3 from Magic's extraction with its 1216 fingers merged
+into 128 devices. The merge summed each group's width into one device with
+`nf` set, and ngspice then picked the kit's model bin from the whole width,
+while each drawn finger (3.5 to 5.7 um) lies in a narrower bin. An input
+pair of W 14 read 864 uA as one device with nf 4 and 826 uA as four fingers
+of 3.5 um. Biquad 3 alone gave a pole of 215.8 MHz and Q 0.986 at code 7 at
+tt from the merged netlist against 229.2 MHz and Q 1.036 from the fingered
+one (`biquad` deck with `(b3p - b3n)/(inp - inn)`). Each group is now one
+finger with `m` copies and `mult` for the mismatch of the whole width, and
+the merged and fingered netlists give the same pole and Q to six digits.
+
 ## Crossed corners
 
 `make crossed` runs the shortest bench of each block at the crossings of
@@ -334,6 +346,43 @@ The first two come from node B's gain when hot (cell_gain_budget under Open
 below). At 1.62 V, 125 C and fast devices the error amplifier drives nbias
 within 13 mV of its output stage's limit, and vcm sits 0.1 mV under the
 varactor gates' range.
+
+## Model
+
+**Drives loaded the vcm divider.** The first characterisation deck held the
+cell's outputs with sources referenced to the vcm net, and their dc current
+ran into the resistor divider that sets vcm. vcm read 1.1093 V against
+1.1007 V in the chain, and the fitted Gm was 1.6% high (`model`, tt). The
+drives now return through an ideal copy of vcm, and the fitted Gm equals
+the `cell` bench's 1.2012 mS.
+
+**One fit for every cell size.** The model first scaled the unit cell's
+fit by k. Gm per unit k rises with k, by 1.7% at k = 1.24 and 6.3% at
+k = 3.46 (held outputs, tt), because the wider devices of the damping
+cells fall in other bins of the kit's models. The damping was then too
+weak in the model, and its cut-off lay 6.6%, 5.8% and 5.1% above the
+transistors at codes 0, 7 and 15 (`model`, tt). Each size of the chain
+(1, kq1, kq2, kq3 and the I2V's 2) now has its own fit, and the model then
+lay within 1.1% at tt.
+
+**Model cut-off 10% high at ss_hot.** With a fit for each cell size, the
+model lay within 2.0% of the transistors at four corners, but at ss_hot its
+code 0 lay 10.0% above them (246.7 against 224.3 MHz), code 7 2.8% and
+code 15 0.9% (`model`). The difference was in biquad 3, whose pole (the -90
+degree point of b3 over b2 in the chain) read 287.8 MHz on transistors and
+327.1 MHz in the model at code 0. De-embedded from the chain with the
+fitted cells, its node A carried 1073 fF and 41 uS at 100 MHz and 868 fF
+and 217 uS at 400 MHz, against a flat 728 fF and 44 uS in the model. The
+cells' own output admittance has the same shape: at ss_hot its real part
+rises from 12.4 uS at dc to 43.9 uS at 500 MHz, through the inner node of
+the output stack. Fitting each cell at the common modes of its own nodes
+instead of vcm (115 fF and 26 uS on node A of biquad 3) moved the model
+further off, to 10.5% at ss_hot and 2.2% at tt, and was reverted. The
+transconductor model now has a series branch on each output (cs through
+rs), fitted with the output capacitance to the admittance from 10 MHz to
+1 GHz (27.5 fF through 5.0 kohm per unit cell at ss_hot, 10.8 fF through
+11.5 kohm at tt). The model now lies within 2.4% at tt, 1.2% at ss_cold,
+1.3% at ss_hot, 0.9% at ff_cold and 2.9% at ff_hot.
 
 ## Open
 
@@ -496,3 +545,17 @@ against dV = 100 mV. A wider dV costs the cell's linearity at the loop's
 operating point, and more replica cells cost supply current (13.1 of
 14 mA at tt).
 
+**Drawn biquad 3 off its common mode.** With the fingered extraction, node A
+of biquad 3 sits 103 mV above vcm at tt (1.2035 against 1.1007 V) and node B
+82 mV, and at ss_hot 116 and 73 mV, with the node A CMFB line at 1.177 V,
+out of its range (operating point of the chain at code 7, `model` bench
+decks). The schematic biquad 3 with the same wiring sits 3.5 mV above vcm.
+The drawn fingers are 3.5 to 5.7 um wide and fall in narrower bins of the
+kit's models than the schematic's whole widths (W 7 um and above), so the
+PMOS loads outweigh the tails by more than the CMFB's controlled quarter
+can take back. biquad3_q still reads 0.99 to 1.04 and the chain's rows hold
+at the locked corners, but the output stacks of node A lose headroom. At
+ff_hot biquad 1's schematic node A also sits 90 mV high with its CMFB line
+at 1.69 V. Not mended yet: the fix is to draw every finger in the top bin
+(at least 7 um) or to write the schematic with the drawn fingers and
+re-centre the load split, and then to rerun every bench.
