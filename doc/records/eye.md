@@ -10,8 +10,8 @@ rate. It runs at the typical corner with biquad 3 extracted from its layout
 | Run | |
 |---|---|
 | Command | `signoff sim signoff/ambgmc.toml eye --corner tt --samples 0 -j 2 --out build/records/eye` |
-| Date | 2026-12-21 06:55 UTC |
-| Revision | 40d9b84 |
+| Date | 2026-12-21 08:24 UTC |
+| Revision | 95d4b1c |
 | signoff exit status | 0 |
 
 | Figure | Value |
@@ -19,7 +19,7 @@ rate. It runs at the typical corner with biquad 3 extracted from its layout
 | eye_code_155 | 11 |
 | eye_code_270 | 3 |
 | opening_155_pct | 99.879 |
-| opening_270_pct | 99.873 |
+| opening_270_pct | 99.879 |
 
 `doc/plots/eye.png` was made from the
 waveforms of this run (`eye_155.txt` and `eye_270.txt`), each folded over two bit

@@ -14,8 +14,8 @@ layout and the other blocks as schematics with estimated wire loads.
 | Run | |
 |---|---|
 | Command | `signoff sim records/model.toml record_thd --corner tt --samples 0 -j 1 --out build/records/thd` |
-| Date | 2026-12-21 08:10 UTC |
-| Revision | 40d9b84, with local changes |
+| Date | 2026-12-21 08:36 UTC |
+| Revision | 95d4b1c |
 | signoff exit status | 0 |
 
 ## Method

@@ -15,8 +15,8 @@ page comes from the model.
 | Run | |
 |---|---|
 | Command | `signoff sim records/model.toml record_tuning --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/tuning` |
-| Date | 2026-12-21 07:56 UTC |
-| Revision | 40d9b84, with local changes |
+| Date | 2026-12-21 08:23 UTC |
+| Revision | 95d4b1c |
 | signoff exit status | 0 |
 
 ## Model
