@@ -25,7 +25,11 @@ SOURCES = {
     "model": "model against transistors",
     "layout": "extracted layout",
     "chain": "transistors, biquad 3 extracted (capacitance only)",
+    "schematic": "transistors, schematic blocks only",
 }
+
+# benches that simulate blocks without the drawn biquad 3
+SCHEMATIC_BENCHES = {"cell", "cmfb"}
 PINS = [
     ("inp, inn", "input", "Differential input. Drive each pin through 50 ohm from a source at vcm. "
      "The input common mode may be vcm +/- 0.1 V, and 300 mVpp differential is nominal."),
@@ -97,6 +101,8 @@ def source_of(config, spec):
         return SOURCES["layout"]
     if spec["figure"].startswith("model."):
         return SOURCES["model"]
+    if spec["figure"].split(".")[0] in SCHEMATIC_BENCHES:
+        return SOURCES["schematic"]
     return SOURCES["chain"]
 
 

@@ -13,7 +13,9 @@ a replica of four unit cells at 2.4/(2 rext), 1.2 mS with the 2.0 kohm
 off-chip resistor, so the cut-off does not move with process or temperature
 through Gm. The IP is transistor level, kit devices only, and has no logic.
 Biquad 3 with its two banks is drawn (`layout/ambgmc_biquad3.py`), and the
-chain is simulated with its extracted netlist.
+chain is simulated with its extracted netlist. A Verilog-A model, fitted to
+the transistors at each corner, runs the long records. The datasheet is
+`doc/datasheet.md`.
 
 ```
       ambgmc_bias: start-up core, vcm string with dV taps, load and cascode bias
@@ -30,42 +32,45 @@ chain is simulated with its extracted netlist.
 ## Results
 
 The table comes from one run of `.ci/run` on a fresh clone of revision
-c0c74f4 (2026-12-21), printed by `python3 doc/results_table.py` from that
+95d4b1c (2026-12-21), printed by `python3 doc/results_table.py` from that
 run's `values.csv`. Each figure is the worst at its corner, over every code,
 input common mode and mismatch sample that the row covers. Every bench that
 runs the whole filter (`ac`, `tempco`, `thd`, `noise`, `supply`, `step`,
-`eye`, `startup`, `gmloop`) used the extracted biquad 3 with the other
-blocks as schematics with estimated wire loads, and signoff labels these
-figures "schematic" because not every block is drawn. The `cell` and
-`cmfb` benches use schematics only. biquad3_q is the extracted block alone,
-from `signoff run signoff/ambgmc_biquad3.toml` in the same run. Stretch rows
-gate nothing. The model rows are not built yet.
+`eye`, `startup`, `gmloop`, `model`) used the extracted biquad 3, with its
+fingers merged as drawn, and the other blocks as schematics with estimated
+wire loads. signoff labels these figures "schematic" because not every block
+is drawn. The `cell` and `cmfb` benches use schematics only. The model rows
+compare the Verilog-A model, fitted in the same run, with the transistor
+chain. biquad3_q is the extracted block alone, from `signoff run
+signoff/ambgmc_biquad3.toml` in the same run. Stretch rows gate nothing.
+`doc/datasheet.md` gives the same figures with the records that CI does not
+make.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| coverage | <= 6 % | 4.63 | 4.65 | 4.02 | 4.25 | 4.43 |
-| coverage_mismatch | <= 6 % | 4.73 |  |  |  |  |
-| temperature_drift | <= 8 % | 7 |  | 6.73 |  | 8.74 |
-| group_delay | <= 0.5 ns | 0.0766 | 0.121 | 0.34 | 0.141 | 0.121 |
+| coverage | <= 6 % | 4.7 | 4.65 | 3.84 | 4.38 | 4.51 |
+| coverage_mismatch | <= 6 % | 4.65 |  |  |  |  |
+| temperature_drift | <= 8 % | 6.95 |  | 6.58 |  | 8.96 |
+| group_delay | <= 0.5 ns | 0.0766 | 0.133 | 0.341 | 0.129 | 0.116 |
 | group_delay_mismatch | <= 0.5 ns | 0.136 |  |  |  |  |
-| dc_gain | >= -1.5 and <= 1.5 dB | -0.487 | -0.515 | -1.04 | -0.436 | -0.646 |
-| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -0.88 |  |  |  |  |
-| thd | <= -32 dB | -43.5 | -36.1 | -41.8 | -36.6 | -48.1 |
-| thd_mismatch | <= -32 dB | -36.3 |  |  |  |  |
-| thd_stretch | <= -38 dB (stretch) | -43.5 | -36.1 | -41.8 | -36.6 | -48.1 |
-| noise | <= 1.0 mV | 0.775 | 0.648 | 0.854 | 0.654 | 0.923 |
+| dc_gain | >= -1.5 and <= 1.5 dB | -0.487 | -0.516 | -1.03 | -0.435 | -0.646 |
+| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -0.879 |  |  |  |  |
+| thd | <= -32 dB | -43.5 | -36 | -41.8 | -36.7 | -48.1 |
+| thd_mismatch | <= -32 dB | -36.4 |  |  |  |  |
+| thd_stretch | <= -38 dB (stretch) | -43.5 | -36 | -41.8 | -36.7 | -48.1 |
+| noise | <= 1.0 mV | 0.775 | 0.647 | 0.855 | 0.655 | 0.924 |
 | supply_current | <= 14 mA | 13.1 |  |  |  |  |
 | eye | >= 90 % | 99.9 |  |  |  |  |
-| step | <= 5 % | 0.0328 | 0.111 | 1.26 | 0.0116 | 0.00124 |
+| step | <= 5 % | 0.0328 | 0.11 | 1.24 | 0.0117 | 0.00126 |
 | cmfb_phase_margin | >= 45 deg | 68 | 83 | 75.1 | 67.1 | 54.4 |
 | gm_loop_phase_margin | >= 45 deg | 98.8 | 96.9 | 96.1 | 95.4 | 95.4 |
-| startup | <= 5 % | 0.00931 | 0.0974 | 2.5 | 0.000817 | 0.00156 |
-| model_cutoff | <= 5 % | not run |  |  |  |  |
-| model_delay_all_codes | <= 0.5 ns (stretch) | not run |  |  |  |  |
-| coverage_input_cm | <= 6 % | 4.63 | 4.68 | 4.01 | 4.27 | 4.45 |
-| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.586 | -0.686 | -1.43 | -0.617 | -0.689 |
-| group_delay_input_cm | <= 0.5 ns | 0.0766 | 0.122 | 0.425 | 0.141 | 0.122 |
-| thd_input_cm | <= -32 dB | -43.4 | -35.9 | -40.4 | -36.5 | -47.8 |
+| startup | <= 5 % | 0.00986 | 0.101 | 2.5 | 0.00107 | 0.00122 |
+| model_cutoff | <= 5 % | 2.38 | 1.2 | 1.34 | 0.94 | 2.9 |
+| model_delay_all_codes | <= 0.5 ns (stretch) | 0.192 | 0.215 | 0.21 | 0.213 | 0.222 |
+| coverage_input_cm | <= 6 % | 4.7 | 4.68 | 3.84 | 4.4 | 4.53 |
+| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.586 | -0.675 | -1.43 | -0.616 | -0.689 |
+| group_delay_input_cm | <= 0.5 ns | 0.0766 | 0.133 | 0.427 | 0.13 | 0.117 |
+| thd_input_cm | <= -32 dB | -43.4 | -35.8 | -40.4 | -36.5 | -47.8 |
 | cell_gm | >= 1.164 and <= 1.236 mS (stretch) | 1.2 | 1.2 | 1.2 | 1.21 | 1.2 |
 | cell_gm_input_cm | >= 1.164 and <= 1.236 mS (stretch) | 1.19 | 1.18 | 1.24 | 1.18 | 1.2 |
 | cell_gm_input_cm_high | >= 1.164 and <= 1.236 mS (stretch) | 1.21 | 1.21 | 1.15 | 1.23 | 1.2 |
@@ -77,26 +82,37 @@ gate nothing. The model rows are not built yet.
 | cell_pcas | >= 0.25 V (stretch) | 0.977 | 0.692 | 0.711 | 1.22 | 1.25 |
 | cell_cmfb_line | >= 0 mV (stretch) | 651 | 403 | 510 | 799 | 896 |
 | cell_gm_drift | <= 6 % (stretch) | 0.335 | 0.326 | 0.326 | 0.324 | 0.324 |
-| gm_loop_error | >= -2 and <= 2 % | 0.1 | 0.0625 | 0.0167 | 0.625 | 0.332 |
+| gm_loop_error | >= -2 and <= 2 % | 0.1 | 0.0717 | 0.0167 | 0.625 | 0.331 |
 | gm_loop_error_mismatch | <= 2 % | 3.35 |  |  |  |  |
 | gm_loop_amplifier_low | >= 50 mV | 368 | 502 | 316 | 417 | 154 |
 | gm_loop_amplifier_high | >= 50 mV | 406 | 418 | 125 | 643 | 269 |
 | gm_loop_amplifier_low_mismatch | >= 50 mV | 351 |  |  |  |  |
 | gm_loop_amplifier_high_mismatch | >= 50 mV | 382 |  |  |  |  |
 | vcm_range | >= 1.0 and <= 1.2 V | 1.1 | 1.06 | 1.02 | 1.17 | 1.14 |
-| eye_cold | >= 90 % |  | 99.4 |  |  |  |
-| step_settling | <= 8.5 ns | 5.19 | 5.38 | 7.33 | 5.2 | 6.45 |
-| step_settling_overdrive | <= 8.5 ns (stretch) | 22.5 | 52.7 | 7.51 | 23.8 | 5.8 |
-| startup_max_pad | <= 5 % | 0.00931 | 0.0974 | 2.36 | 0.000817 | 0.00156 |
-| startup_max_pad_slow | <= 5 % | 0.000289 | 0.00012 | 6.4e-05 | 0.0003 | 0.000237 |
+| eye_cold | >= 90 % |  | 99.5 |  |  |  |
+| step_settling | <= 8.5 ns | 5.19 | 5.37 | 7.32 | 5.2 | 6.42 |
+| step_settling_overdrive | <= 8.5 ns (stretch) | 22.5 | 52.5 | 7.49 | 23.8 | 5.81 |
+| startup_max_pad | <= 5 % | 0.00986 | 0.101 | 2.35 | 0.00107 | 0.00122 |
+| startup_max_pad_slow | <= 5 % | 0.000289 | 0.000479 | 6.4e-05 | 0.0003 | 0.000102 |
 | biquad3_q (drawn block, extracted) | >= 0.98 and <= 1.06 | 1.04 | 1.03 | 0.994 | 1.02 | 1.03 |
 
 `signoff run signoff/ambgmc.toml` ended SIGNOFF OPEN: every row met except
-temperature_drift (8.74% at ff_hot), cell_gain_budget (0.123 at ss_hot),
-gm_loop_error_mismatch (3.35%) and the unbuilt model rows, which are listed
-with their reasons, best figures and recorded attempts in `signoff/pending`
-(printed by CI) and `doc/failures.md`. `signoff/ambgmc_biquad3.toml` ended
-SIGNOFF PASS (DRC, LVS, extraction, biquad3_q and its planted layout fault).
+temperature_drift (8.96% at ff_hot), cell_gain_budget (0.123 at ss_hot) and
+gm_loop_error_mismatch (3.35%), which are listed with their reasons, best
+figures and recorded attempts in `signoff/pending` (printed by CI) and
+`doc/failures.md`, and both planted circuit faults were caught.
+`signoff/ambgmc_biquad3.toml` ended SIGNOFF PASS (DRC, LVS, extraction,
+biquad3_q and its planted layout fault). The filter's sign-off took 57
+minutes of that CI run and the drawn block's 2 minutes, against the 30
+minutes that CI aims at. The longest parts are the 35 `ac` runs, the `cmfb`
+and `step` benches, the `model` bench at five corners and its planted fault,
+which reruns it.
+
+The drawn biquad 3 holds its nodes 82 to 182 mV above vcm at every corner,
+because its fingers fall in narrower bins of the kit's models than the
+schematic's whole widths. No row measures node common modes, so this stands
+in `signoff/pending` (biquad3_common_mode) and in `doc/failures.md` until
+the layout or the schematic is mended.
 
 `make crossed` runs the shortest bench of each block at the crossings of
 process, supply, temperature and passives that the locked corners leave out.
@@ -118,9 +134,10 @@ inputs, with the Gm loop setting the bias and the wiring of the extracted
 biquad 3), runs the model at all 16 codes and the transistor chain at codes
 0, 7 and 15, and prints `fc_error_pct` and `gd_variation_ns`.
 
-To use the model in your own ngspice chain, compile the two sources and
-include the netlist with the parameter set of your corner, which
-`make record-tuning` writes to `model/params/`:
+To use the model in your own ngspice chain, compile the two sources, load
+them with `pre_osdi` at the top of your control section, and include the
+netlist with the parameter set of your corner, which `make record-tuning`
+writes to `model/params/`:
 
 ```
 openvaf model/ambgmc_ota.va -o ambgmc_ota.osdi
@@ -151,7 +168,7 @@ Run every bench at the typical corner and print every figure, met or missed
 make
 ```
 
-Run the tests of the measurement code:
+Run the tests of the measurement, fitting and datasheet code:
 
 ```
 make test
@@ -159,10 +176,21 @@ make test
 
 `make layout` draws biquad 3 into `build/gds/` (the main job and the sign-off
 do this first). `make signoff` runs the whole sign-off of the filter.
-`make crossed` runs the shortest bench of each block at the crossed corners
-and records the output in `doc/records/crossed.md`; CI does not run it.
 `.ci/run` installs the Python packages, runs the tests, draws the layout and
 runs `signoff run` on both configurations.
+
+These targets write the records in `doc/records/` that CI does not make,
+each with the command, date and revision of its run, failures included:
+
+| Target | Record |
+|---|---|
+| `make record-tuning` | cut-off and group delay of all 16 codes at the five corners from the model, codes 0, 7 and 15 beside it on transistors, the model's parameter sets in `model/params/` and `doc/plots/response.png` |
+| `make record-thd` | THD of the model at tt against output amplitude and tone frequency at codes 0, 7 and 15, one point beside it on transistors |
+| `make record-eye` | the eye at both bit rates on transistors at tt, `doc/plots/eye.png` |
+| `make crossed` | the shortest bench of each block at the crossed corners |
+| `make record-signoff` | the tables of the last `signoff run` of both configurations |
+
+`make datasheet` then builds `doc/datasheet.md` from the committed records.
 
 ## Sign-off
 
@@ -174,9 +202,9 @@ LVS, extraction and the locked row biquad3_q). The last line of a run is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
-Other tools: ngspice 45, KLayout's Python module, Magic and netgen (run by
-signoff), the SKY130A PDK under `$PDK_ROOT`, GNU make and Python 3 with
-numpy, scipy and pytest.
+Other tools: ngspice 45, OpenVAF (the model), KLayout's Python module, Magic
+and netgen (run by signoff), the SKY130A PDK under `$PDK_ROOT`, GNU make and
+Python 3 with numpy, scipy, matplotlib and pytest.
 
 ## Ports
 
@@ -202,7 +230,8 @@ mode for a while, which the common-mode loops remove (recovery printed by the
 | `layout/` | the klayout.db script of biquad 3 and its picture script |
 | `benches/` | ngspice testbenches, one per figure group |
 | `measure/` | measurement code run after the benches |
-| `tests/` | tests of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement, fitting and datasheet code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
-| `records/` | configuration of the crossed corners |
-| `doc/` | design review, design failures, records and the results table script |
+| `model/` | Verilog-A model, its characterisation and model bench, the record commands, and parameter sets by corner |
+| `records/` | configurations of the crossed corners and of the model records |
+| `doc/` | datasheet, design review, design failures, records, plots and their scripts |

@@ -456,6 +456,13 @@ vcm - ncas + Vt, so a wider or longer cascode does not help.
    at 27 C (ff). The xhigh_po body's voltage terms make the string hard to
    solve. The change was reverted.
 
+With biquad 3's fingers merged as drawn (Layout above), the CI run of
+95d4b1c reads 6.95% at tt, 6.58% at ss_hot and 8.96% at ff_hot (`tempco`).
+Node A of biquad 1 sits 90 mV above vcm at ff_hot (1.98 V) with its CMFB
+line at 1.69 V, out of range, and the drawn biquad 3 sits 82 to 182 mV high
+at every corner (Open below). No attempt has addressed those offsets, whose
+share in the drift at 1.8 V is not measured yet.
+
 **DC gain at the hot corners (dc_gain), now met.** The node B integrator gain is 19
 at ss_hot and 24 at ff_hot against 100 (`cell`, `a0`), so each biquad loses
 about kq/A0 and the chain reads -3.2 dB at ss_hot (`ac`). The PMOS cascode
