@@ -4,7 +4,8 @@ CONFIG := signoff/ambgmc.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 # parallel ngspice runs, one thread each
-JOBS ?= 2
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+SIM_JOBS ?= $(JOBS)
 BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb")).get("bench", [])))')
 
 CROSSED_CONFIG := records/crossed.toml
@@ -15,8 +16,8 @@ CROSSED_RECORD := doc/records/crossed.md
 MODEL_RECORDS := records/model.toml
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all tt crossed test signoff clean gds layout records record-tuning record-thd record-eye \
-	record-signoff datasheet $(addprefix tt-,$(BENCHES))
+.PHONY: all tt deps crossed test signoff clean gds layout nodeset records record-tuning record-thd \
+	record-eye record-codechange record-signoff datasheet $(addprefix tt-,$(BENCHES))
 
 all: tt
 
@@ -26,7 +27,7 @@ define simulate
 	@test -n "$(3)" || { echo "$(4): no corner found"; exit 1; }
 	@mkdir -p build && rm -rf build/signoff/$(4) build/$(4).status
 	@echo "$(4): signoff sim $(1) $(2) --corner $(3) --samples 0"
-	@{ signoff sim $(1) $(2) --corner $(3) --samples 0 -j $(JOBS) --out build/signoff/$(4); \
+	@{ signoff sim $(1) $(2) --corner $(3) --samples 0 -j $(SIM_JOBS) --out build/signoff/$(4); \
 	  echo $$? > build/$(4).status; } 2>&1 | tee build/$(4).log
 endef
 
@@ -49,12 +50,30 @@ define verdict
 	esac
 endef
 
-# Run every bench at the typical corner and print the whole table
-tt: layout
-	$(call simulate,$(CONFIG),$(BENCHES),tt,tt)
-	$(call verdict,tt)
+# Install the Python packages that the tests, post scripts and layout import, where missing
+deps:
+	@$(PYTHON) -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || { \
+	  echo "deps: installing numpy, scipy, matplotlib and pytest for $(PYTHON)"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest; }
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { \
+	  echo "deps: installing klayout for $(PYTHON_EXE)"; \
+	  $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check klayout; }
 
-$(addprefix tt-,$(BENCHES)): tt-%: layout
+# Run every bench at the typical corner, one signoff run per bench and as many
+# at once as there are cores, then print the whole table. Each bench prints
+# its figures as it finishes, and the run fails only when a bench cannot run.
+tt: layout
+	@echo "tt: $(words $(BENCHES)) benches at the typical corner, $(JOBS) at a time"
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j $(JOBS) --output-sync=target SIM_JOBS=1 SKIP_LAYOUT=1 \
+	  $(addprefix tt-,$(BENCHES)) || status=$$?; \
+	echo; echo "tt: every row at the typical corner"; echo; \
+	awk 'FNR <= 2 && NR > 2 { next } { print }' $(foreach bench,$(BENCHES),build/signoff/tt-$(bench)/spec/table.md) \
+	  2>/dev/null; echo; \
+	if [ $$status -ne 0 ]; then echo "tt: a bench could not run, see its lines above"; exit 1; fi; \
+	echo "tt: every bench ran"
+
+$(addprefix tt-,$(BENCHES)): tt-%: $(if $(SKIP_LAYOUT),,layout)
 	$(call simulate,$(CONFIG),$*,tt,tt-$*)
 	$(call verdict,tt-$*)
 
@@ -105,7 +124,22 @@ record-thd: layout
 record-eye: layout
 	$(PYTHON) doc/record_eye.py
 
+# Run the code change from 0 to 15 at every corner and record its recovery
+record-codechange: layout
+	$(PYTHON) records/record_codechange.py --jobs $(JOBS)
+
 records: record-tuning record-thd record-eye
+
+# Fit the benches' operating point hints to the operating points at the five corners
+nodeset: layout
+	@mkdir -p build/records && rm -rf build/records/nodeset build/records/nodeset_1v8
+	signoff sim records/operating_point.toml operating_point --corner $(RECORD_CORNERS) --samples 0 \
+	  -j $(JOBS) --out build/records/nodeset
+	signoff sim records/operating_point.toml operating_point --corner $(RECORD_CORNERS) --at vdd=1.8 \
+	  --samples 0 -j $(JOBS) --out build/records/nodeset_1v8
+	$(PYTHON) records/nodeset_fit.py build/records/nodeset build/records/nodeset_1v8 \
+	  --output benches/ambgmc_nodeset.spice \
+	  --bias-output benches/ambgmc_nodeset_bias.spice
 
 # Record both sign-off runs, after signoff run on both configurations
 record-signoff:
@@ -116,11 +150,11 @@ record-signoff:
 datasheet:
 	$(PYTHON) doc/datasheet.py
 
-test:
+test: deps
 	$(PYTHON) -m pytest tests
 
 # Draw biquad 3 and write its LVS reference without the cells' wire estimates
-gds:
+gds: deps
 	$(PYTHON_EXE) layout/ambgmc_biquad3.py
 	mkdir -p build/lvs
 	for cell in ambgmc_ota ambgmc_cmfb ambgmc_bank; do \

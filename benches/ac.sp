@@ -6,20 +6,18 @@ vsign sign 0 dc 0 ac -0.5
 
 .control
 set num_threads=1
+
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 
 * sweep every code
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   setplot const
-  let bit0 = ($code % 2) * vddv
-  let bit1 = (floor($code / 2) % 2) * vddv
-  let bit2 = (floor($code / 4) % 2) * vddv
-  let bit3 = (floor($code / 8) % 2) * vddv
-  alter vcode0 dc = $&bit0
-  alter vcode1 dc = $&bit1
-  alter vcode2 dc = $&bit2
-  alter vcode3 dc = $&bit3
+  alterparam ncode = $code
+  reset
   ac dec 50 100k 2g
   let vout = v(outp) - v(outn)
   set name = "ac_c$code"

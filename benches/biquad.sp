@@ -6,6 +6,7 @@ ambgmc biquad 3 quality factor at code 7
 .include ../cells/ambgmc_bank.spice
 .include ../cells/ambgmc_bias.spice
 .include ../cells/ambgmc_gmloop.spice
+.include ambgmc_nodeset_bias.spice
 .include ../cells/ambgmc_biquad3.spice
 
 * supply
@@ -42,6 +43,10 @@ cloadn outn 0 150f
 
 .control
 set num_threads=1
+
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
 echo "biquad: ac sweep at code 7"
 ac dec 200 1meg 3g
 

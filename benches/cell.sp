@@ -3,6 +3,7 @@ ambgmc unit transconductor on its node
 .include ../cells/ambgmc_sizes.spice
 .include ../cells/ambgmc_bias.spice
 .include ../cells/ambgmc_gmloop.spice
+.include ambgmc_nodeset_bias.spice
 .include ../cells/ambgmc_ota.spice
 .include ../cells/ambgmc_cmfb.spice
 
@@ -49,6 +50,10 @@ inode bn bp dc 0 ac 0
 
 .control
 set num_threads=1
+
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
 echo "cell: operating point"
 op
 let pcas_v = v(pcas)

@@ -6,6 +6,7 @@ ambgmc common-mode loops, Tian's method
 .include ../cells/ambgmc_ota.spice
 .include ../cells/ambgmc_cmfb.spice
 .include ../cells/ambgmc_bank.spice
+.include ambgmc_nodeset_bias.spice
 
 * node A: V2I, feedback and crossed damping outputs, damping and forward inputs
 .subckt nodea p n cmfb vcm nbias pbias ncas pcas code vdd vss kq=1 wunit=8
@@ -111,43 +112,67 @@ it_i2v_c0 0 x_i2v_c0 dc 0 ac 0
 vt_i2v_c15 y_i2v_c15 x_i2v_c15 dc 0 ac 0
 it_i2v_c15 0 x_i2v_c15 dc 0 ac 0
 
+* operating point hints for the loop copies
+* Without them every AC's operating point fell back to source stepping at
+* ff_hot. p and n sit within 80 mV of vcm and the cmfb line from 0.90 V
+* (ss_cold) to 1.69 V (ff_hot) in op-only runs of this deck on 2026-12-21.
+* The line sits a PMOS gate voltage below vdd, so its hint takes the
+* temperature and PMOS threshold terms of ambgmc_nodeset_bias.spice, fitted
+* to those runs. The banks' sd nodes sit at the level that the code drives.
+.nodeset v(x_bq1a_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq1a_c0.p)={0.4*vdd+0.384} v(xbq1a_c0.n)={0.4*vdd+0.384}
+.nodeset v(xbq1a_c0.xnode.xbank.sd0)={vdd} v(xbq1a_c0.xnode.xbank.sd1)={vdd} v(xbq1a_c0.xnode.xbank.sd2)={vdd} v(xbq1a_c0.xnode.xbank.sd3)={vdd}
+.nodeset v(x_bq1a_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq1a_c15.p)={0.4*vdd+0.384} v(xbq1a_c15.n)={0.4*vdd+0.384}
+.nodeset v(xbq1a_c15.xnode.xbank.sd0)=0 v(xbq1a_c15.xnode.xbank.sd1)=0 v(xbq1a_c15.xnode.xbank.sd2)=0 v(xbq1a_c15.xnode.xbank.sd3)=0
+.nodeset v(x_bq1b_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq1b_c0.p)={0.4*vdd+0.384} v(xbq1b_c0.n)={0.4*vdd+0.384}
+.nodeset v(xbq1b_c0.xnode.xbank.sd0)={vdd} v(xbq1b_c0.xnode.xbank.sd1)={vdd} v(xbq1b_c0.xnode.xbank.sd2)={vdd} v(xbq1b_c0.xnode.xbank.sd3)={vdd}
+.nodeset v(x_bq1b_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq1b_c15.p)={0.4*vdd+0.384} v(xbq1b_c15.n)={0.4*vdd+0.384}
+.nodeset v(xbq1b_c15.xnode.xbank.sd0)=0 v(xbq1b_c15.xnode.xbank.sd1)=0 v(xbq1b_c15.xnode.xbank.sd2)=0 v(xbq1b_c15.xnode.xbank.sd3)=0
+.nodeset v(x_bq2a_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq2a_c0.p)={0.4*vdd+0.384} v(xbq2a_c0.n)={0.4*vdd+0.384}
+.nodeset v(xbq2a_c0.xnode.xbank.sd0)={vdd} v(xbq2a_c0.xnode.xbank.sd1)={vdd} v(xbq2a_c0.xnode.xbank.sd2)={vdd} v(xbq2a_c0.xnode.xbank.sd3)={vdd}
+.nodeset v(x_bq2a_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq2a_c15.p)={0.4*vdd+0.384} v(xbq2a_c15.n)={0.4*vdd+0.384}
+.nodeset v(xbq2a_c15.xnode.xbank.sd0)=0 v(xbq2a_c15.xnode.xbank.sd1)=0 v(xbq2a_c15.xnode.xbank.sd2)=0 v(xbq2a_c15.xnode.xbank.sd3)=0
+.nodeset v(x_bq2b_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq2b_c0.p)={0.4*vdd+0.384} v(xbq2b_c0.n)={0.4*vdd+0.384}
+.nodeset v(xbq2b_c0.xnode.xbank.sd0)={vdd} v(xbq2b_c0.xnode.xbank.sd1)={vdd} v(xbq2b_c0.xnode.xbank.sd2)={vdd} v(xbq2b_c0.xnode.xbank.sd3)={vdd}
+.nodeset v(x_bq2b_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq2b_c15.p)={0.4*vdd+0.384} v(xbq2b_c15.n)={0.4*vdd+0.384}
+.nodeset v(xbq2b_c15.xnode.xbank.sd0)=0 v(xbq2b_c15.xnode.xbank.sd1)=0 v(xbq2b_c15.xnode.xbank.sd2)=0 v(xbq2b_c15.xnode.xbank.sd3)=0
+.nodeset v(x_bq3a_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq3a_c0.p)={0.4*vdd+0.384} v(xbq3a_c0.n)={0.4*vdd+0.384}
+.nodeset v(xbq3a_c0.xnode.xbank.sd0)={vdd} v(xbq3a_c0.xnode.xbank.sd1)={vdd} v(xbq3a_c0.xnode.xbank.sd2)={vdd} v(xbq3a_c0.xnode.xbank.sd3)={vdd}
+.nodeset v(x_bq3a_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq3a_c15.p)={0.4*vdd+0.384} v(xbq3a_c15.n)={0.4*vdd+0.384}
+.nodeset v(xbq3a_c15.xnode.xbank.sd0)=0 v(xbq3a_c15.xnode.xbank.sd1)=0 v(xbq3a_c15.xnode.xbank.sd2)=0 v(xbq3a_c15.xnode.xbank.sd3)=0
+.nodeset v(x_bq3b_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq3b_c0.p)={0.4*vdd+0.384} v(xbq3b_c0.n)={0.4*vdd+0.384}
+.nodeset v(xbq3b_c0.xnode.xbank.sd0)={vdd} v(xbq3b_c0.xnode.xbank.sd1)={vdd} v(xbq3b_c0.xnode.xbank.sd2)={vdd} v(xbq3b_c0.xnode.xbank.sd3)={vdd}
+.nodeset v(x_bq3b_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq3b_c15.p)={0.4*vdd+0.384} v(xbq3b_c15.n)={0.4*vdd+0.384}
+.nodeset v(xbq3b_c15.xnode.xbank.sd0)=0 v(xbq3b_c15.xnode.xbank.sd1)=0 v(xbq3b_c15.xnode.xbank.sd2)=0 v(xbq3b_c15.xnode.xbank.sd3)=0
+.nodeset v(x_i2v_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xi2v_c0.p)={0.4*vdd+0.384} v(xi2v_c0.n)={0.4*vdd+0.384}
+.nodeset v(x_i2v_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xi2v_c15.p)={0.4*vdd+0.384} v(xi2v_c15.n)={0.4*vdd+0.384}
+
 .control
 set num_threads=1
-op
+set wr_singlescale
+set wr_vecnames
 
-* Tian's method: Tv from voltage injection, Ti from current injection,
-* T = (Tv Ti - 1)/(Tv + Ti + 2). A measure that fails stops the run with an error.
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
+
+* Tian's injections, Tv = -v(x)/v(y) and Ti from the current into y.
+* The sweeps start far below the dominant poles, so T is real at their first
+* point. loop_post.py reads both and takes the margins.
 foreach loop bq1a_c0 bq1a_c15 bq1b_c0 bq1b_c15 bq2a_c0 bq2a_c15 bq2b_c0 bq2b_c15 bq3a_c0 bq3a_c15 bq3b_c0 bq3b_c15 i2v_c0 i2v_c15
   echo "cmfb: loop $loop"
+  delete all
   save v(x_{$loop}) v(y_{$loop}) i(vt_{$loop})
   alter vt_{$loop} acmag=1
-  ac dec 20 100k 100g
+  ac dec 20 1k 1g
   let tv = -v(x_{$loop})/v(y_{$loop})
-  set tvplot = $curplot
+  wrdata tian_{$loop}_tv.txt tv
   alter vt_{$loop} acmag=0
   alter it_{$loop} acmag=1
-  ac dec 20 100k 100g
+  ac dec 20 1k 1g
   alter it_{$loop} acmag=0
   let forward = -i(vt_{$loop})
   let ti = (1 - forward)/forward
-  let tvi = {$tvplot}.tv
-  let loopgain = (tvi*ti - 1)/(tvi + ti + 2)
-  let gain_db = db(loopgain)
-  let phase = 180/pi*cph(loopgain)
-  let dc_gain = real(loopgain[0])
-  if dc_gain < 1
-    echo "cmfb: loop $loop has no negative-feedback gain at low frequency"
-    let no_figure = undefined_vector_stops_run
-  end
-  meas ac crossover_hz when gain_db=0 fall=1
-  meas ac crossover_phase_deg find phase at=crossover_hz
-  let pm = 180 + crossover_phase_deg - 180/pi*cph(loopgain)[0]
-  let ugf_mhz = crossover_hz/1e6
-  echo "phase_margin_deg = $&pm"
-  echo "pm_{$loop}_deg = $&pm"
-  echo "ugf_{$loop}_mhz = $&ugf_mhz"
-  let dc_gain_db = db(dc_gain)
-  echo "dc_gain_{$loop}_db = $&dc_gain_db"
+  wrdata tian_{$loop}_ti.txt ti
   destroy all
 end
 .endc

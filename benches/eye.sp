@@ -22,6 +22,10 @@ bdatan datan 0 v=v(enable)*(v(n155)*(1-v(select))+v(n270)*v(select))
 
 .control
 set num_threads=1
+
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 
@@ -36,14 +40,8 @@ let error155 = 0
 let error270 = 0
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   setplot const
-  let bit0 = ($code % 2) * vddv
-  let bit1 = (floor($code / 2) % 2) * vddv
-  let bit2 = (floor($code / 4) % 2) * vddv
-  let bit3 = (floor($code / 8) % 2) * vddv
-  alter vcode0 dc = $&bit0
-  alter vcode1 dc = $&bit1
-  alter vcode2 dc = $&bit2
-  alter vcode3 dc = $&bit3
+  alterparam ncode = $code
+  reset
   ac dec 40 10meg 1g
   let vdbout = db(v(outp) - v(outn))
   let target = vdbout[0] - 3
@@ -65,26 +63,21 @@ echo "eye_code_155 = $&code155"
 echo "eye_code_270 = $&code270"
 
 * run each rate at its code
-alter venable dc = 1
 foreach rate 155 270
   setplot const
   if $rate eq 155
     let code = code155
     let bitperiod = 1 / 155.52e6
-    alter vselect dc = 0
+    let select = 0
   else
     let code = code270
     let bitperiod = 1 / 270e6
-    alter vselect dc = 1
+    let select = 1
   end
-  let bit0 = (code % 2) * vddv
-  let bit1 = (floor(code / 2) % 2) * vddv
-  let bit2 = (floor(code / 4) % 2) * vddv
-  let bit3 = (floor(code / 8) % 2) * vddv
-  alter vcode0 dc = $&bit0
-  alter vcode1 dc = $&bit1
-  alter vcode2 dc = $&bit2
-  alter vcode3 dc = $&bit3
+  alterparam ncode = $&code
+  reset
+  alter venable dc = 1
+  alter vselect dc = $&select
   let tstop = 143 * bitperiod
   tran 20p $&tstop 0 100p
   let vout = v(outp) - v(outn)

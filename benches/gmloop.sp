@@ -1,17 +1,20 @@
-ambgmc Gm reference loop, Tian's method on nbias
+ambgmc Gm reference loop and rext regulator, Tian's method
+
 .include ../cells/ambgmc.spice
+.include ambgmc_nodeset_bias.spice
 
 .csparam vddv={vdd}
+.csparam mismatch={MC_MM_SWITCH}
 
 * supply, rext with its pad
 vdd vdd 0 {vdd}
 rrext rext 0 2k
 cpad rext 0 2p
 
-* bias and loop, opened between the error amplifier (x) and nbias (y)
-xbias vcm vtop vbot vref y pbias ncas pcas ibias vdd 0 ambgmc_bias
-xloop rext vcm vtop vbot vref x y pbias ncas pcas ibias vdd 0 ambgmc_gmloop
-vt y x dc 0 ac 0
+* bias and loop, opened between the error amplifier (x) and nbias
+xbias vcm vtop vbot vref nbias pbias ncas pcas ibias vdd 0 ambgmc_bias
+xloop rext vcm vtop vbot vref x nbias pbias ncas pcas ibias vdd 0 ambgmc_gmloop
+vt nbias x dc 0 ac 0
 it 0 x dc 0 ac 0
 
 * whole signal path on the line at code 7, source at vcm through 50 ohm
@@ -23,16 +26,32 @@ rcode0 high code0 1k
 rcode1 high code1 1k
 rcode2 high code2 1k
 rcode3 0 code3 1k
-xchain inp inn outp outn code0 code1 code2 code3 vcm y pbias ncas pcas vdd 0 ambgmc_chain
+xchain inp inn outp outn code0 code1 code2 code3 vcm nbias pbias ncas pcas vdd 0 ambgmc_chain
 cloadp outp 0 150f
 cloadn outn 0 150f
+
+* operating point hints for the signal path at code 7
+* Without them every operating point at ss_cold fell back to a transient
+* one. The hints are those of the cmfb bench's loop copies, and the banks'
+* sd nodes sit at the level that the code drives.
+.nodeset v(xchain.xbq1.ap)={0.4*vdd+0.384} v(xchain.xbq1.an)={0.4*vdd+0.384} v(xchain.b1p)={0.4*vdd+0.384} v(xchain.b1n)={0.4*vdd+0.384}
+.nodeset v(xchain.xbq1.cmfba)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xchain.xbq1.cmfbb)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
+.nodeset v(xchain.xbq2.ap)={0.4*vdd+0.384} v(xchain.xbq2.an)={0.4*vdd+0.384} v(xchain.b2p)={0.4*vdd+0.384} v(xchain.b2n)={0.4*vdd+0.384}
+.nodeset v(xchain.xbq2.cmfba)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xchain.xbq2.cmfbb)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
+.nodeset v(xchain.xbq3.ap)={0.4*vdd+0.384} v(xchain.xbq3.an)={0.4*vdd+0.384} v(xchain.b3p)={0.4*vdd+0.384} v(xchain.b3n)={0.4*vdd+0.384}
+.nodeset v(xchain.xbq3.cmfba)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xchain.xbq3.cmfbb)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
+.nodeset v(xchain.xbq1.xba.sd0)=0 v(xchain.xbq1.xba.sd1)=0 v(xchain.xbq1.xba.sd2)=0 v(xchain.xbq1.xba.sd3)={vdd}
+.nodeset v(xchain.xbq1.xbb.sd0)=0 v(xchain.xbq1.xbb.sd1)=0 v(xchain.xbq1.xbb.sd2)=0 v(xchain.xbq1.xbb.sd3)={vdd}
+.nodeset v(xchain.xbq2.xba.sd0)=0 v(xchain.xbq2.xba.sd1)=0 v(xchain.xbq2.xba.sd2)=0 v(xchain.xbq2.xba.sd3)={vdd}
+.nodeset v(xchain.xbq2.xbb.sd0)=0 v(xchain.xbq2.xbb.sd1)=0 v(xchain.xbq2.xbb.sd2)=0 v(xchain.xbq2.xbb.sd3)={vdd}
+.nodeset v(xchain.cmfbo)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(outp)={0.4*vdd+0.384} v(outn)={0.4*vdd+0.384}
 
 * probe cell on the line, outputs held at vcm, for the Gm that the loop sets
 vdiff vdiff 0 dc 0 ac 0
 eprobep probep vcm vdiff 0 0.5
 eproben proben vcm vdiff 0 -0.5
-xprobe probep proben heldp heldn cmfbprobe y pbias ncas pcas vdd 0 ambgmc_ota k=1
-xcmprobe holdp holdn vcm cmfbprobe y vdd 0 ambgmc_cmfb n=1
+xprobe probep proben heldp heldn cmfbprobe nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
+xcmprobe holdp holdn vcm cmfbprobe nbias vdd 0 ambgmc_cmfb n=1
 eholdp holdp 0 vcm 0 1
 eholdn holdn 0 vcm 0 1
 vsensep holdp heldp dc 0
@@ -40,6 +59,13 @@ vsensen holdn heldn dc 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
+
 echo "gmloop: operating point"
 op
 let rext_ua = 1e6*v(rext)/2k
@@ -54,49 +80,65 @@ set ea_low_margin_mv = "$&ea_low_margin_mv"
 set ea_high_margin_mv = "$&ea_high_margin_mv"
 
 echo "gmloop: Gm of a unit cell on the loop's nbias"
+save i(vsensep) i(vsensen)
 alter vdiff acmag=1
 ac lin 1 1k 1k
 let gm_ms = 1000*real(i(vsensen) - i(vsensep))
 set gm_ms = "$&gm_ms"
 alter vdiff acmag=0
 
-* Tian's method: Tv from voltage injection, Ti from current injection,
-* T = (Tv Ti - 1)/(Tv + Ti + 2)
-echo "gmloop: loop gain"
-alter vt acmag=1
-ac dec 20 10 10g
-let tv = -v(x)/v(y)
-set tvplot = $curplot
-alter vt acmag=0
-alter it acmag=1
-ac dec 20 10 10g
-alter it acmag=0
-let forward = -i(vt)
-let ti = (1 - forward)/forward
-let tvi = {$tvplot}.tv
-let loopgain = (tvi*ti - 1)/(tvi + ti + 2)
-let gain_db = db(loopgain)
-let phase = 180/pi*cph(loopgain)
-let dc_gain = real(loopgain[0])
-if dc_gain < 1
-  echo "gmloop: no negative-feedback gain at low frequency"
-  let no_figure = undefined_vector_stops_run
-end
-meas ac crossover_hz when gain_db=0 fall=1
-meas ac crossover_phase_deg find phase at=crossover_hz
-let pm = 180 + crossover_phase_deg - 180/pi*cph(loopgain)[0]
-let ugf_khz = crossover_hz/1e3
-let dc_gain_db = db(dc_gain)
-
 * target 2.4/(2 rext) with 2 kohm
 let gm_error_pct = 100*($gm_ms/1.2 - 1)
-echo "phase_margin_deg = $&pm"
-echo "crossover_khz = $&ugf_khz"
-echo "loop_gain_db = $&dc_gain_db"
 echo "gm_ms = $gm_ms"
 echo "gm_error_pct = $&gm_error_pct"
 echo "ea_low_margin_mv = $ea_low_margin_mv"
 echo "ea_high_margin_mv = $ea_high_margin_mv"
 echo "vcm_v = $vcm_v"
+
+* Skip the loop sweeps in a mismatch sample, because its rows read only the
+* Gm error and the amplifier margins. loop_post.py reads the switch.
+echo "$&mismatch" > mismatch_switch.txt
+if mismatch > 0
+  echo "gmloop: mismatch sample, no loop sweeps"
+else
+
+  * Tian's injections, Tv = -v(x)/v(nbias) and Ti from the current into nbias.
+  * Every sweep starts far below the dominant pole, so T is real at its
+  * first point.
+  echo "gmloop: Gm loop gain"
+  delete all
+  save v(x) v(nbias) i(vt)
+  alter vt acmag=1
+  ac dec 20 0.1 100meg
+  let tv = -v(x)/v(nbias)
+  wrdata tian_gm_tv.txt tv
+  alter vt acmag=0
+  alter it acmag=1
+  ac dec 20 0.1 100meg
+  alter it acmag=0
+  let forward = -i(vt)
+  let ti = (1 - forward)/forward
+  wrdata tian_gm_ti.txt ti
+
+  * rext regulator, opened between ao and the follower's gate
+  delete all
+  save v(xloop.ao) v(xloop.fg) i(v.xloop.vrt)
+  foreach pad 2p 15p
+    echo "gmloop: regulator loop gain with $pad on rext"
+    alter cpad capacitance=$pad
+    alter v.xloop.vrt acmag=1
+    ac dec 20 1 100meg
+    let tv = -v(xloop.ao)/v(xloop.fg)
+    wrdata tian_regulator_{$pad}_tv.txt tv
+    alter v.xloop.vrt acmag=0
+    alter i.xloop.irt acmag=1
+    ac dec 20 1 100meg
+    alter i.xloop.irt acmag=0
+    let forward = -i(v.xloop.vrt)
+    let ti = (1 - forward)/forward
+    wrdata tian_regulator_{$pad}_ti.txt ti
+  end
+  alter cpad capacitance=2p
+end
 .endc
 .end

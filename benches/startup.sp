@@ -7,6 +7,10 @@ vsign sign 0 dc 0
 .control
 set num_threads=1
 
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
+
 * operating point on a steady supply
 op
 let iop = v(rext) / 2k

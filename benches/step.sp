@@ -1,4 +1,4 @@
-ambgmc step response and code change
+ambgmc step response
 .include ambgmc_fixture.spice
 
 * differential step of height amp from level base, 50 ps edge at 5 ns
@@ -11,6 +11,11 @@ bstepn stepn 0 v=-(v(base)+v(amp)*min(max((time-5n)/50p, 0), 1))/2
 
 .control
 set num_threads=1
+
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
+
 set wr_singlescale
 set wr_vecnames
 
@@ -20,14 +25,8 @@ let bestcode = -1
 let error = 0
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   setplot const
-  let bit0 = ($code % 2) * vddv
-  let bit1 = (floor($code / 2) % 2) * vddv
-  let bit2 = (floor($code / 4) % 2) * vddv
-  let bit3 = (floor($code / 8) % 2) * vddv
-  alter vcode0 dc = $&bit0
-  alter vcode1 dc = $&bit1
-  alter vcode2 dc = $&bit2
-  alter vcode3 dc = $&bit3
+  alterparam ncode = $code
+  reset
   ac dec 40 10meg 1g
   let vdbout = db(v(outp) - v(outn))
   let target = vdbout[0] - 3
@@ -43,14 +42,8 @@ setplot const
 echo "step_code = $&bestcode"
 
 * step at that code
-let bit0 = (bestcode % 2) * vddv
-let bit1 = (floor(bestcode / 2) % 2) * vddv
-let bit2 = (floor(bestcode / 4) % 2) * vddv
-let bit3 = (floor(bestcode / 8) % 2) * vddv
-alter vcode0 dc = $&bit0
-alter vcode1 dc = $&bit1
-alter vcode2 dc = $&bit2
-alter vcode3 dc = $&bit3
+alterparam ncode = $&bestcode
+reset
 alter vstep dc = 0.3
 tran 10p 100n 0 20p
 let vout = v(outp) - v(outn)
@@ -66,19 +59,5 @@ alter vbase dc = -0.15
 tran 10p 50n 0 20p
 let vout = v(outp) - v(outn)
 wrdata step_centered.txt vout
-destroy all
-alter vbase dc = 0
-
-* change the code from 0 to 15 at 10 ns with no signal
-setplot const
-alter vstep dc = 0
-alter @vcode0[pulse] = [ 0 $&vddv 10n 50p 50p 400n 800n ]
-alter @vcode1[pulse] = [ 0 $&vddv 10n 50p 50p 400n 800n ]
-alter @vcode2[pulse] = [ 0 $&vddv 10n 50p 50p 400n 800n ]
-alter @vcode3[pulse] = [ 0 $&vddv 10n 50p 50p 400n 800n ]
-tran 10p 150n 0 25p
-let vocm = (v(outp) + v(outn)) / 2
-wrdata codechange.txt vocm
-echo 10e-9 > codechange_time.txt
 .endc
 .end

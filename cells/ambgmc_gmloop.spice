@@ -24,9 +24,13 @@ xa1 am vref at1 at1 sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=4
 xa2 ao rext at2 at2 sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xa1
 xa3 am am vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa4 ao am vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xa3
-xra at1 at2 vss sky130_fd_pr__res_high_po w=0.35 l=17 ; about 16 kohm, low gm with a fast slew
+xra at1 at2 vss sky130_fd_pr__res_high_po w=0.35 l=22 ; about 21 kohm, low gm with a fast slew
 xca vss ao vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 ; about 30 pF, dominant over rext with 15 pF
-xf mi ao vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; drives the mirror gate
+* loop probe between ao and the follower's gate
+* Both sources stay zero unless a testbench sets vrt or irt to ac 1.
+vrt fg ao dc 0 ac 0
+irt 0 ao dc 0 ac 0
+xf mi fg vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; drives the mirror gate
 
 * reference mirror
 * xmr carries vref/rext. xm1 sources 2.4 times that into rn and xm4 sinks as

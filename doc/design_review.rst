@@ -167,3 +167,55 @@ table.
      - The reference current is split: xm1 sources it into one output and
        xm4 sinks as much from the other.
      - rows ``gm_loop_error`` and the error amplifier margins at ss_cold
+
+Third round: drawn fingers, tracking cascode bias and sign-off time
+--------------------------------------------------------------------
+
+The third review read the drawn biquad 3, the cells and the benches against
+the kit's model files. Its faults keep the review's own numbers, 16 to 21.
+Faults 16 and 17 (damping k as finger counts, the cascode bias over
+temperature) and 18 (the model's current limit) come with the finger-true
+cells and the model's delay, and are not built yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - At 20 minutes a corner the model bench costs 100 CPU minutes, and its
+       planted fault reruns it at every corner, the whole 200-minute budget
+       before any other bench.
+     - serious
+     - The model bench fits from one characterisation deck with a
+       transient ramp in place of a DC sweep, and its decks start from the
+       operating point hints. It takes 18 to 27 CPU seconds a corner and
+       still runs its own transistor chain at codes 0, 7 and 15.
+     - the CPU minutes of each configuration, printed by ``.ci/run``; the
+       planted fault ``ota_cascode_wire`` on row ``model_cutoff``
+   * - 20
+     - A phase reference taken from the first sweep point passes a latch,
+       and reads high when the dominant pole lies below the sweep's start
+       (the Gm loop at ff_cold read 95.4 degrees against 84.3).
+     - minor
+     - Loop gain T = -x/y by Tian's method, required real and above 1 at
+       DC, phase referred to 0 degrees there. The ``cmfb`` and ``gmloop``
+       decks write Tv and Ti and ``measure/loop_post.py`` computes the
+       margins, or fails.
+     - rows ``cmfb_phase_margin``, ``gm_loop_phase_margin`` and
+       ``rext_regulator_phase_margin``; ``tests/test_loops.py`` runs the
+       margin code on a known two-pole loop whose dominant pole lies below
+       the sweep's start and on a latch, which must fail
+   * - 21
+     - The rext regulator (amplifier, follower and mirror forcing vref
+       across rext with up to 15 pF on the pin) is a feedback amplifier
+       whose stability no bench showed.
+     - moderate
+     - Its loop gain by Tian's method, through a zero-volt and a zero-ampere
+       probe at the follower's gate, with 2 pF and 15 pF on the pin.
+     - row ``rext_regulator_phase_margin`` (``gmloop`` bench) at every
+       corner

@@ -21,12 +21,34 @@ def main():
     devices = OrderedDict()
     other = []
     count = 0
+    subcircuits = []
+    inside = False
+
+    # refuse continuation lines
+    continued = [number for number, line in enumerate(lines, start=1) if line.startswith("+")]
+    if continued:
+        sys.exit(f"merge_fingers: {source_path} line {continued[0]}: continuation lines are not supported")
 
     # group equal fingers by terminals, model, length and width; drain and source may swap
-    for line in lines:
+    for number, line in enumerate(lines, start=1):
+
+        # refuse a second subcircuit
+        # The merged devices are written back before the one .ends, so the fingers
+        # of a second subcircuit would be moved into the first.
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            subcircuits.append(line.split()[1])
+            if len(subcircuits) > 1:
+                sys.exit(f"merge_fingers: {source_path} line {number}: second subcircuit {subcircuits[1]} "
+                         f"after {subcircuits[0]}, only one subcircuit can be merged")
+            inside = True
+        elif keyword == ".ends":
+            inside = False
         if not line.startswith("X"):
             other.append(line)
             continue
+        if not inside:
+            sys.exit(f"merge_fingers: {source_path} line {number}: device outside a subcircuit")
         name, drain, gate, source, bulk, model, params = parse_device(line)
         if set(params) - set(AREA_KEYS) - {"w", "l"}:
             sys.exit(f"merge_fingers: unexpected parameters on {name}")

@@ -218,10 +218,23 @@ def _cutoff_array(fc_by_code):
     return cutoffs
 
 
+def coverage_targets(fc_by_code, low=100e6, high=200e6):
+    cutoffs = np.unique(_cutoff_array(fc_by_code))
+    if not 0 < low < high:
+        raise MeasureError("the band must be positive and increasing")
+
+    # take band ends and nearest-code crossovers
+    # The error is taken against the target, so the nearest code changes at the mean of
+    # two adjacent cut-offs. Between them the error peaks there, elsewhere at a band end.
+    crossovers = (cutoffs[:-1] + cutoffs[1:]) / 2
+    inside = crossovers[(crossovers > low) & (crossovers < high)]
+    return np.concatenate([[low], inside, [high]])
+
+
 def coverage_error_pct(fc_by_code, targets=None):
     cutoffs = _cutoff_array(fc_by_code)
     if targets is None:
-        targets = np.linspace(100e6, 200e6, 101)
+        targets = coverage_targets(fc_by_code)
     targets = np.asarray(targets, dtype=float)
     if targets.size == 0 or np.any(targets <= 0):
         raise MeasureError("targets must be positive")
@@ -250,10 +263,13 @@ def _harmonic_amplitudes(t, v, f0, harmonics):
 
     # check whole periods
     # A record from linearize holds both end points, so its last sample repeats the first phase.
+    # The tolerance stays below half a sample, so a record of many samples per period
+    # without its end point is not taken for one with it.
     periods = (t[-1] - t[0]) * f0
-    if abs(periods - round(periods)) <= 1e-3 and round(periods) >= 1:
+    tolerance = min(1e-3, 0.1 * step * f0)
+    if abs(periods - round(periods)) <= tolerance and round(periods) >= 1:
         samples = v[:-1]
-    elif abs(periods + step * f0 - round(periods + step * f0)) <= 1e-3:
+    elif abs(periods + step * f0 - round(periods + step * f0)) <= tolerance:
         samples = v
     else:
         raise MeasureError(f"record spans {periods:.4f} periods of {f0 / 1e6:.4g} MHz, not a whole number")
@@ -261,8 +277,8 @@ def _harmonic_amplitudes(t, v, f0, harmonics):
     if harmonics * cycles >= len(samples) / 2:
         raise MeasureError(f"sampling too coarse for harmonic {harmonics} of {f0 / 1e6:.4g} MHz")
 
-    # take harmonic bins
-    spectrum = np.fft.rfft(samples)
+    # take harmonic bins as peak amplitudes
+    spectrum = np.fft.rfft(samples) * 2 / len(samples)
     amplitude = np.abs(spectrum[cycles * np.arange(1, harmonics + 1)])
     total = np.sum(np.abs(spectrum[1:]) ** 2)
     if amplitude[0] == 0 or amplitude[0] ** 2 < 0.5 * total:
@@ -273,6 +289,10 @@ def _harmonic_amplitudes(t, v, f0, harmonics):
 def thd_db(t, v, f0, harmonics=9):
     amplitude = _harmonic_amplitudes(t, v, f0, harmonics)
     return _db_power(np.sum(amplitude[1:] ** 2) / amplitude[0] ** 2)
+
+
+def fundamental_pp(t, v, f0):
+    return float(2 * _harmonic_amplitudes(t, v, f0, 2)[0])
 
 
 def harmonic_db(t, v, f0, order):
@@ -457,3 +477,58 @@ def run_post(measure):
         print(f"{name}: error: {error}", file=sys.stderr)
         sys.exit(1)
     print("\n".join(lines))
+
+
+# Loop gain
+
+LOOP_REAL_DEG = 1.0
+
+
+def tian_loop_gain(tv, ti):
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("Tv and Ti must have the same length")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise MeasureError("Tv + Ti + 2 is zero")
+    return (tv * ti - 1) / denominator
+
+
+def loop_margin(freq, t, real_deg=LOOP_REAL_DEG):
+    """DC loop gain, first 0 dB crossover in Hz and phase margin in degrees of a loop gain T."""
+    freq, t = _check_response(freq, t)
+
+    # check negative feedback at DC
+    # T(0) must be real and above 1. A negative T(0) is a latch even when its
+    # phase reads like a margin, and a T that is already complex at the first
+    # point leaves the phase reference unknown.
+    first = t[0]
+    angle = float(np.degrees(np.angle(first)))
+    where = f"at {freq[0]:.4g} Hz"
+    if abs(angle) > 90:
+        raise MeasureError(
+            f"T is negative {where} ({first.real:.4g}{first.imag:+.4g}j): positive feedback, the loop latches")
+    if abs(angle) > real_deg:
+        raise MeasureError(
+            f"T is not real {where} (phase {angle:.3g} deg), so the sweep starts above the dominant pole")
+    if abs(first) <= 1:
+        raise MeasureError(f"T is {first.real:.4g} {where}, no loop gain above 1")
+
+    # unwrap phase from DC
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    with np.errstate(divide="ignore"):
+        gain_db = 20 * np.log10(np.abs(t))
+
+    # find first fall through 0 dB
+    below = np.flatnonzero(gain_db < 0)
+    if below.size == 0:
+        raise MeasureError(f"|T| never falls to 0 dB up to {freq[-1]:.4g} Hz")
+    k = below[0]
+
+    # interpolate over log frequency
+    share = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+    x = np.log10(freq[k - 1:k + 1])
+    crossover = 10 ** (x[0] + share * (x[1] - x[0]))
+    crossover_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return float(first.real), float(crossover), float(180 + crossover_phase)

@@ -1,9 +1,7 @@
 """step bench figures"""
 
-from ambgmc_measure import (
-    context, overshoot_pct, read_numbers, read_tran, recovery_ns, run_post, settling_ns)
+from ambgmc_measure import context, overshoot_pct, read_numbers, read_tran, run_post, settling_ns
 
-BAND = 10e-3
 SETTLING_FRACTION = 0.01
 
 
@@ -23,18 +21,10 @@ def measure(folder):
     with context("step_centered.txt"):
         settling_centered = settling_ns(t, v, t_step, SETTLING_FRACTION)
 
-    # measure code change recovery
-    print("step_post: code change")
-    t, v = read_tran(folder / "codechange.txt", "vocm")
-    (t_change,) = read_numbers(folder / "codechange_time.txt", 1)
-    with context("codechange.txt"):
-        recovery = recovery_ns(t, v, t_change, BAND)
-
     return [
         ("overshoot_pct", overshoot),
         ("settling_ns", settling),
         ("settling_centered_ns", settling_centered),
-        ("recovery_ns", recovery),
     ]
 
 

@@ -16,6 +16,7 @@ from ambgmc_measure import MeasureError, read_numbers, read_wrdata  # noqa: E402
 
 MODEL_DIR = ROOT / "model"
 CELLS_DIR = ROOT / "cells"
+NODESETS = ROOT / "benches" / "ambgmc_nodeset_bias.spice"
 SOURCES = ["ambgmc_ota.va", "ambgmc_bank.va"]
 BANKS = ["bq1a", "bq1b", "bq2a", "bq2b", "bq3a", "bq3b"]
 
@@ -29,6 +30,18 @@ CODES = range(16)
 POLE_BAND = (50e6, 750e6)
 CAP_BAND = (100e6, 400e6)
 CUBIC_SPAN = 0.15
+
+# DC transfer for the third-order term, +/- 0.2 V in 5 mV steps
+# The transfer is taken from a slow transient ramp and not from a dc sweep,
+# because under ngbehavior=hsa ngspice solves a whole operating point, with gmin
+# or source stepping, at every point of a dc sweep. Over one second the ramp's
+# capacitive currents are negligible. The cubic is a small part of the current
+# at the fast corners, and each ramp point starts from the last, so the ramp is
+# solved with a relative tolerance of 1e-6 instead of ngspice's 1e-3.
+RAMP_SPAN = 0.2
+RAMP_STEPS = 80
+RAMP_TIME = 1.0
+RAMP_RELTOL = 1e-6
 
 # chain-level names of each biquad's internal node A
 BIQUAD_NETS = {
@@ -346,7 +359,15 @@ def code_loop(codes, body):
 end"""
 
 
-def blocks_deck(header, netlist, sizes, bank_text):
+def ramp_source():
+    """Source line of vdiff: 0 V for the operating points, a ramp with a breakpoint at every step."""
+    points = []
+    for step in range(RAMP_STEPS + 1):
+        points.append(f"{RAMP_TIME * step / RAMP_STEPS:.6g} {-RAMP_SPAN + 2 * RAMP_SPAN * step / RAMP_STEPS:.6g}")
+    return f"vdiff vdiff 0 dc 0 ac 1 pwl({' '.join(points)})"
+
+
+def blocks_deck(header, netlist, sizes, nodesets):
     cell_lines = []
     for size, k in CELL_SIZES.items():
         cell_lines += [
@@ -360,30 +381,21 @@ def blocks_deck(header, netlist, sizes, bank_text):
             f"vs{size}n h{size}n o{size}n dc 0",
         ]
     cell_text = "\n".join(cell_lines)
+    # Take the input admittance as the mean of both sides. The degeneration
+    # devices sit at Vds = 0, where the sign of the solver's residue picks their
+    # charge partition, so either side alone reads high or low by chance.
     gm_writes = "\n".join(
-        f"let gm_{size} = i(vs{size}n) - i(vs{size}p)\nlet yin_{size} = -2*i(ei{size}p)\n"
+        f"let gm_{size} = i(vs{size}n) - i(vs{size}p)\nlet yin_{size} = i(ei{size}n) - i(ei{size}p)\n"
         f"wrdata gm_{size}.txt gm_{size}\nwrdata yin_{size}.txt yin_{size}" for size in CELL_SIZES)
     out_writes = "\n".join(
         f"let yout_{size} = i(vs{size}p) - i(vs{size}n)\nwrdata yout_{size}.txt yout_{size}" for size in CELL_SIZES)
     dc_writes = "\n".join(
         f"let idc_{size} = i(vs{size}n) - i(vs{size}p)\nwrdata idc_{size}.txt idc_{size}" for size in CELL_SIZES)
-    bank_lines = []
-    for bank in BANKS:
-        bank_lines += [
-            f"e{bank}p h{bank}p vcmx vbank 0 0.5",
-            f"e{bank}n h{bank}n vcmx vbank 0 -0.5",
-            f"v{bank}p h{bank}p s{bank}p 0",
-            f"v{bank}n h{bank}n s{bank}n 0",
-            f"x{bank} s{bank}p s{bank}n code0 code1 code2 code3 vdd 0 ambgmc_bank_devices wunit={{wunit_{bank}}}",
-        ]
-    bank_writes = "\n".join(
-        f"  let y{bank} = i(v{bank}p) - i(v{bank}n)\n  set name = \"bank_{bank}_c$code\"\n  wrdata {{$name}}.txt y{bank}"
-        for bank in BANKS)
+    step = RAMP_TIME / RAMP_STEPS
     return f"""ambgmc model characterisation
 .include {header}
 .include {netlist}
 .include {sizes}
-{bank_text}
 .csparam vddv={{vdd}}
 
 * supply, bias and the Gm loop
@@ -398,8 +410,11 @@ xloop rext vcm vtop vbot vref nbias nbias pbias ncas pcas ibias vdd 0 ambgmc_gml
 * dc current never reaches the divider that sets vcm.
 evcm vcmx 0 vcm 0 1
 
+* operating point hints of the bias and the Gm loop
+.include {nodesets}
+
 * transconductors, inputs around vcm, outputs held at vcm
-vdiff vdiff 0 dc 0 ac 1
+{ramp_source()}
 vout vout 0 dc 0 ac 0
 {cell_text}
 
@@ -410,22 +425,14 @@ vcmp hcmp scmp 0
 vcmn hcmn scmn 0
 xcmt scmp scmn vcm cmfbt nbias vdd 0 ambgmc_cmfb n=1
 
-* banks at their widths, codes through 1 kohm
-vbank vbank 0 dc 0 ac 0
-vcode0 cs0 0 dc 0
-vcode1 cs1 0 dc 0
-vcode2 cs2 0 dc 0
-vcode3 cs3 0 dc 0
-rcode0 cs0 code0 1k
-rcode1 cs1 code1 1k
-rcode2 cs2 code2 1k
-rcode3 cs3 code3 1k
-{chr(10).join(bank_lines)}
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset
 
 * find the operating point
 op
@@ -445,29 +452,86 @@ ac dec 20 1k 1g
 let ycm = i(vcmp) - i(vcmn)
 wrdata ycm.txt ycm
 destroy all
-alter vout acmag=0
 
-* sweep each code of the banks
-alter vbank acmag=1
-{code_loop(CODES, "  ac lin 7 100meg 400meg" + chr(10) + bank_writes)}
-alter vbank acmag=0
-
-* sweep the transfer for its third-order term
-dc vdiff -0.2 0.2 0.005
+* ramp the input for the third-order term
+option reltol={RAMP_RELTOL:g}
+tran {step:.6g} {RAMP_TIME:g} 0 {step:.6g}
+linearize
+let vsweep = v(vdiff)
+setscale vsweep
 {dc_writes}
 .endc
 .end
 """
 
 
-def characterise(header, netlist, sizes, folder):
+def banks_deck(header, netlist, sizes, bank_text, vcm):
+    bank_lines = []
+    for bank in BANKS:
+        bank_lines += [
+            f"e{bank}p h{bank}p vcmx vbank 0 0.5",
+            f"e{bank}n h{bank}n vcmx vbank 0 -0.5",
+            f"v{bank}p h{bank}p s{bank}p 0",
+            f"v{bank}n h{bank}n s{bank}n 0",
+            f"x{bank} s{bank}p s{bank}n code0 code1 code2 code3 vdd 0 ambgmc_bank_devices wunit={{wunit_{bank}}}",
+        ]
+    bank_writes = "\n".join(
+        f"  let y{bank} = i(v{bank}p) - i(v{bank}n)\n  set name = \"bank_{bank}_c$code\"\n  wrdata {{$name}}.txt y{bank}"
+        for bank in BANKS)
+    return f"""ambgmc bank characterisation
+.include {header}
+.include {netlist}
+.include {sizes}
+{bank_text}
+.csparam vddv={{vdd}}
+
+* supply and the operating point's vcm
+vdd vdd 0 {{vdd}}
+vcmx vcmx 0 dc {vcm:.9g}
+
+* banks at their widths, codes through 1 kohm
+vbank vbank 0 dc 0 ac 1
+vcode0 cs0 0 dc 0
+vcode1 cs1 0 dc 0
+vcode2 cs2 0 dc 0
+vcode3 cs3 0 dc 0
+rcode0 cs0 code0 1k
+rcode1 cs1 code1 1k
+rcode2 cs2 code2 1k
+rcode3 cs3 code3 1k
+{chr(10).join(bank_lines)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sweep each code of the banks
+{code_loop(CODES, "  ac lin 7 100meg 400meg" + chr(10) + bank_writes)}
+.endc
+.end
+"""
+
+
+def characterise(header, netlist, sizes, folder, nodesets=NODESETS):
     """Fit every model parameter from block simulations at one corner."""
     folder = Path(folder)
     subckts = parse_subckts(Path(netlist).read_text())
     if "ambgmc_bank" not in subckts:
         raise ModelError(f"{netlist}: subckt ambgmc_bank is missing")
     bank_text = device_subckt(subckts["ambgmc_bank"], "ambgmc_bank_devices")
-    ngspice(blocks_deck(header, netlist, sizes, bank_text), folder, "blocks")
+    if not Path(nodesets).is_file():
+        raise ModelError(f"{nodesets}: file not found")
+    ngspice(blocks_deck(header, netlist, sizes, nodesets), folder, "blocks")
+
+    # sweep the banks at the blocks' vcm
+    # The banks see vcm only through an ideal copy, so their deck leaves out the
+    # bias and the Gm loop, whose operating point would be solved at every code.
+    try:
+        (vcm,) = read_numbers(folder / "vcm.txt", 1)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    ngspice(banks_deck(header, netlist, sizes, bank_text, vcm), folder, "banks")
     return fit_blocks(folder, sizes)
 
 

@@ -11,6 +11,7 @@ import ambgmc_model as am  # noqa: E402
 from ambgmc_measure import MeasureError, cutoff, gd_variation, group_delay_at, read_ac  # noqa: E402
 
 TRANSISTOR_CODES = [0, 7, 15]
+CHAIN_NODESETS = am.ROOT / "benches" / "ambgmc_nodeset.spice"
 
 
 def fixture(cell):
@@ -47,6 +48,11 @@ xdut inp inn outp outn code0 code1 code2 code3 rext vcm vdd 0 {cell}
 """
 
 
+HINT_TEMPERATURE = """* refer the operating point hints to this run's temperature
+alterparam tnode = $temp
+reset"""
+
+
 def sweep(codes, prefix, first=""):
     """Control lines that sweep the given codes and write each response."""
     body = "\n".join([
@@ -79,10 +85,11 @@ def transistor_deck(header, netlist, folder):
 .include {am.CELLS_DIR / 'ambgmc_biquad1.spice'}
 .include {am.CELLS_DIR / 'ambgmc_biquad2.spice'}
 .include ambgmc_top.spice
+.include {CHAIN_NODESETS}
 .csparam vddv={{vdd}}
 
 {fixture('ambgmc')}
-{sweep(TRANSISTOR_CODES, 'transistor')}"""
+{sweep(TRANSISTOR_CODES, 'transistor', HINT_TEMPERATURE)}"""
 
 
 def model_deck(vdd, params, osdi):

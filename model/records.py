@@ -167,7 +167,7 @@ def tone_circuit(deck):
         if circuit.count(old) != 1:
             raise RecordError(f"the fixture has no single line '{old}'")
         circuit = circuit.replace(old, new)
-    loads = [line for line in control.splitlines() if line.startswith("pre_osdi")]
+    loads = [line for line in control.splitlines() if line.startswith(("pre_osdi", "alterparam", "reset"))]
     return circuit.rstrip(), "\n".join(loads)
 
 

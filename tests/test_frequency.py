@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from ambgmc_measure import (
-    MeasureError, coverage_error_pct, cutoff, dc_gain_db, gd_variation, group_delay,
-    group_delay_at, nearest_code)
+    MeasureError, coverage_error_pct, coverage_targets, cutoff, dc_gain_db, gd_variation,
+    group_delay, group_delay_at, nearest_code)
 from signals import bessel_response, exact_group_delay, log_sweep
 
 FREQ = log_sweep(1e6, 1e9, 50)
@@ -132,6 +132,33 @@ def test_coverage_takes_band_edges(order):
 def test_coverage_uses_given_targets():
     assert coverage_error_pct([100e6, 200e6], targets=[150e6]) == pytest.approx(100 / 3, rel=1e-9)
     assert coverage_error_pct([120e6], targets=[100e6, 150e6]) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_coverage_at_off_grid_crossover():
+    # Codes at 141 and 160 MHz hand over at 150.5 MHz, where the 1 MHz grid has no target.
+    cutoffs = dict(enumerate([200e6, 180e6, 160e6, 141e6, 125e6, 112e6, 100e6]))
+    exact = 9.5 / 150.5 * 100
+    grid = coverage_error_pct(cutoffs, targets=np.arange(100, 201) * 1e6)
+    print(f"off-grid crossover: exact {exact:.4f} %, 1 MHz grid {grid:.4f} %")
+    assert coverage_error_pct(cutoffs) == pytest.approx(exact, rel=1e-12)
+    assert grid < exact - 0.25
+
+
+def test_coverage_targets_are_band_ends_and_crossovers():
+    cutoffs = {0: 90e6, 1: 130e6, 2: 170e6, 3: 260e6}
+    assert coverage_targets(cutoffs) == pytest.approx([100e6, 110e6, 150e6, 200e6], rel=1e-12)
+
+
+def test_coverage_matches_dense_targets():
+    # Random cut-offs: the exact worst must equal the worst of a 1 kHz grid within its step.
+    generator = np.random.default_rng(7)
+    dense = np.arange(100e6, 200e6 + 1, 1e3)
+    for trial in range(20):
+        cutoffs = np.sort(generator.uniform(85e6, 230e6, 16))
+        exact = coverage_error_pct(cutoffs)
+        assert exact >= coverage_error_pct(cutoffs, targets=dense)
+        assert exact == pytest.approx(coverage_error_pct(cutoffs, targets=dense), abs=1e-3)
+    print(f"dense targets: {trial + 1} sets of 16 cut-offs agree")
 
 
 def test_coverage_without_cutoffs_fails():

@@ -18,6 +18,7 @@ CASES = Path(__file__).parent / "cases" / "model"
 HEADER = CASES / "header.spice"
 IDEAL = CASES / "ideal_cells.spice"
 WIRING = CASES / "wiring_cells.spice"
+IDEAL_NODESETS = CASES / "ideal_nodeset.spice"
 SIZES = ROOT / "cells" / "ambgmc_sizes.spice"
 
 # ideal cells, as set on the .param lines of ideal_cells.spice
@@ -315,12 +316,19 @@ def test_wiring_follows_instance_nets():
     check_wires(am.wiring(am.parse_subckts(text)), expected)
 
 
+# Operating point hints
+
+def test_missing_nodeset_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="file not found"):
+        am.characterise(HEADER, IDEAL, SIZES, tmp_path, tmp_path / "none.spice")
+
+
 # End-to-end through ngspice with ideal cells
 
 @pytest.fixture(scope="module")
 def ideal_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ideal")
-    params = am.characterise(HEADER, IDEAL, SIZES, folder)
+    params = am.characterise(HEADER, IDEAL, SIZES, folder, IDEAL_NODESETS)
     return folder, params
 
 
@@ -373,7 +381,7 @@ def test_ideal_bank(ideal_run, bank):
 
 def test_ideal_double_gm(tmp_path):
     netlist = ideal_variant(tmp_path, GM_LINE, ".param ota_gm=2.4m ota_sign=1")
-    params = am.characterise(HEADER, netlist, SIZES, tmp_path)
+    params = am.characterise(HEADER, netlist, SIZES, tmp_path, IDEAL_NODESETS)
     for size, cell in params["cells"].items():
         check_cell(cell, size, 2 * GM)
 
@@ -381,7 +389,40 @@ def test_ideal_double_gm(tmp_path):
 def test_ideal_swapped_outputs_fail(tmp_path):
     netlist = ideal_variant(tmp_path, GM_LINE, ".param ota_gm=1.2m ota_sign=-1")
     with pytest.raises(ModelError, match="not positive"):
-        am.characterise(HEADER, netlist, SIZES, tmp_path)
+        am.characterise(HEADER, netlist, SIZES, tmp_path, IDEAL_NODESETS)
+
+
+def test_ideal_unequal_input_sides(tmp_path):
+    # load inp 10% more than inn, as the degeneration's charge partition can
+    old = "cip inp vss {k*ota_cin}\ncin inn vss {k*ota_cin}"
+    new = "cip inp vss {1.1*k*ota_cin}\ncin inn vss {0.9*k*ota_cin}"
+    params = am.characterise(HEADER, ideal_variant(tmp_path, old, new), SIZES, tmp_path, IDEAL_NODESETS)
+    for size, cell in params["cells"].items():
+        assert cell["cin"] == near(CIN), size
+
+
+def test_characterisation_decks_hold_no_dc_sweep(ideal_run):
+    # Keep dc sweeps out, because under ngbehavior=hsa each point is a whole operating point.
+    folder, _ = ideal_run
+    for name in ["blocks.sp", "banks.sp"]:
+        control = (folder / name).read_text().partition(".control")[2]
+        assert control, f"{name} has no .control section"
+        assert not re.search(r"^\s*dc\s", control, re.MULTILINE), name
+
+
+def test_blocks_deck_holds_nodesets(ideal_run):
+    folder, _ = ideal_run
+    deck = (folder / "blocks.sp").read_text()
+    assert f".include {IDEAL_NODESETS}" in deck
+    assert "alterparam tnode = $temp" in deck.partition(".control")[2]
+
+
+def test_ideal_ramp_points(ideal_run):
+    folder, _ = ideal_run
+    for size in am.CELL_SIZES:
+        rows = (folder / f"idc_{size}.txt").read_text().split("\n")[1:]
+        v = np.array([float(row.split()[0]) for row in rows if row.strip()])
+        assert v == pytest.approx(np.linspace(-am.RAMP_SPAN, am.RAMP_SPAN, am.RAMP_STEPS + 1), abs=1e-9), size
 
 
 def test_netlist_without_bank_fails(tmp_path):
@@ -389,13 +430,19 @@ def test_netlist_without_bank_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
     with pytest.raises(ModelError, match="ambgmc_bank is missing"):
-        am.characterise(HEADER, netlist, SIZES, tmp_path)
+        am.characterise(HEADER, netlist, SIZES, tmp_path, IDEAL_NODESETS)
 
 
 def test_failed_simulation_fails(tmp_path):
     netlist = ideal_variant(tmp_path, ".subckt ambgmc_gmloop ", ".subckt ambgmc_gmloop_spare ")
     with pytest.raises(ModelError, match="ngspice failed"):
-        am.characterise(HEADER, netlist, SIZES, tmp_path)
+        am.characterise(HEADER, netlist, SIZES, tmp_path, IDEAL_NODESETS)
+
+
+def test_failed_bank_simulation_fails(tmp_path):
+    netlist = ideal_variant(tmp_path, "rhalfa vdd half 100k", "rhalfa vdd half {bank_missing}")
+    with pytest.raises(ModelError, match="banks: ngspice failed"):
+        am.characterise(HEADER, netlist, SIZES, tmp_path, IDEAL_NODESETS)
 
 
 # Missing and garbled outputs

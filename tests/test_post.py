@@ -25,8 +25,9 @@ def run_post(script, folder):
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
+    path = script if "/" in script else f"measure/{script}"
     return subprocess.run(
-        [sys.executable, f"measure/{script}"], cwd=ROOT, env=environment,
+        [sys.executable, path], cwd=ROOT, env=environment,
         capture_output=True, text=True, timeout=60)
 
 
@@ -68,10 +69,10 @@ def test_ac_case_of_16_codes():
     gains = [value for name, value in figures(result) if name == "dc_gain_db"]
     assert gains == pytest.approx([case_gain_db(code) for code in range(16)], abs=0.01)
 
-    # worst target against the true cut-offs
-    targets = np.arange(100, 201) * 1e6
-    worst = max(min(abs(fc - target) for fc in cutoffs) / target for target in targets) * 100
-    assert figure(result, "coverage_error_pct") == pytest.approx(worst, rel=0.03)
+    # worst target against the true cut-offs on a 10 kHz grid
+    targets = np.arange(100e6, 200e6 + 1, 10e3)
+    worst = (np.abs(np.subtract.outer(targets, cutoffs)).min(axis=1) / targets).max() * 100
+    assert figure(result, "coverage_error_pct") == pytest.approx(worst, rel=5e-3)
 
     assert figure(result, "gd_code") == 5
     assert figure(result, "gd_flat_ns") == pytest.approx(exact_group_delay([10e6], 150e6)[0] * 1e9, rel=2e-3)
@@ -145,7 +146,9 @@ def test_ac_with_missing_folder_fails(tmp_path):
 # tempco
 
 def write_tempco(folder, drift_by_code):
+    # Codes not given drift 0.2% each way, below every case's worst.
     freq = log_sweep(1e6, 1e9, 50)
+    drift_by_code = {code: drift_by_code.get(code, (0.2, 0.2)) for code in range(16)}
     for code, (low, high) in drift_by_code.items():
         corner = case_cutoff(code)
         for temp, scale in (("m40", 1 + low / 100), ("27", 1.0), ("125", 1 - high / 100)):
@@ -165,14 +168,30 @@ def test_tempco_worst_code(tmp_path, drift_by_code, worst, expected):
     assert figure(result, "drift_code") == worst
 
 
-def test_tempco_uneven_codes_fail(tmp_path):
+def test_tempco_missing_code_fails(tmp_path):
     write_tempco(tmp_path, {0: (1.0, 1.0), 7: (1.0, 1.0)})
     (tmp_path / "tc_125_c07.txt").unlink()
-    assert_fails(run_post("tempco_post.py", tmp_path), "differ")
+    assert_fails(run_post("tempco_post.py", tmp_path), "no tc_125_c07.txt")
+
+
+def test_tempco_same_codes_missing_at_every_temperature_fails(tmp_path):
+    # Three temperatures that agree with each other still lack what the deck sweeps.
+    write_tempco(tmp_path, {})
+    for temp in ("m40", "27", "125"):
+        (tmp_path / f"tc_{temp}_c11.txt").unlink()
+    assert_fails(run_post("tempco_post.py", tmp_path), "no tc_m40_c11.txt")
+
+
+@pytest.mark.parametrize("temp", ["m40", "27", "125"])
+def test_tempco_missing_temperature_fails(tmp_path, temp):
+    write_tempco(tmp_path, {})
+    for path in tmp_path.glob(f"tc_{temp}_c*.txt"):
+        path.unlink()
+    assert_fails(run_post("tempco_post.py", tmp_path), f"no tc_{temp}_cNN.txt files")
 
 
 def test_tempco_without_files_fails(tmp_path):
-    assert_fails(run_post("tempco_post.py", tmp_path), "no tc_27_cNN.txt files")
+    assert_fails(run_post("tempco_post.py", tmp_path), "no tc_m40_cNN.txt files")
 
 
 def test_tempco_late_sweep_start_fails(tmp_path):
@@ -190,10 +209,11 @@ def test_tempco_garbled_file_fails(tmp_path):
 
 # thd
 
-def write_thd(folder, levels_by_code):
+def write_thd(folder, levels_by_code, declared=-1, amplitude=0.15):
     for code, levels in levels_by_code.items():
-        t, v = tone(20e6, 4, 500, levels, amplitude=0.15, offset=0.0)
+        t, v = tone(20e6, 4, 500, levels, amplitude=amplitude, offset=0.0)
         write_wrdata(folder / f"thd_c{code:02d}.txt", t + 50e-9, v)
+    (folder / "thd_declared_code.txt").write_text(f"{declared}\n")
 
 
 def test_thd_codes(tmp_path):
@@ -208,38 +228,88 @@ def test_thd_codes(tmp_path):
 
 
 def test_thd_single_code(tmp_path):
-    write_thd(tmp_path, {15: [(3, -38)]})
+    write_thd(tmp_path, {15: [(3, -38)]}, declared=15)
     result = run_post("thd_post.py", tmp_path)
     assert [name for name, _ in figures(result)].count("thd_db") == 1
     assert figure(result, "thd_db") == pytest.approx(-38, abs=0.01)
 
 
+def test_thd_fundamental_swing(tmp_path):
+    # Strong harmonics leave the fundamental, not the peak-to-peak, at 300 mVpp.
+    write_thd(tmp_path, {7: [(2, -20), (3, -15)]}, declared=7)
+    result = run_post("thd_post.py", tmp_path)
+    assert figure(result, "fundamental_pp_c07_mv") == pytest.approx(300, rel=1e-6)
+    assert figure(result, "vout_pp_c07_mv") != pytest.approx(300, rel=0.03)
+
+
+@pytest.mark.parametrize("amplitude", [0.1456, 0.1544])
+def test_thd_amplitude_within_tolerance(tmp_path, amplitude):
+    write_thd(tmp_path, {0: [(3, -40)], 7: [(3, -40)], 15: [(3, -40)]}, amplitude=amplitude)
+    assert figure(run_post("thd_post.py", tmp_path), "fundamental_pp_c15_mv") == pytest.approx(
+        2000 * amplitude, rel=1e-6)
+
+
+@pytest.mark.parametrize("amplitude", [0.14, 0.1454, 0.1546, 0.16])
+def test_thd_amplitude_outside_tolerance_fails(tmp_path, amplitude):
+    write_thd(tmp_path, {0: [(3, -40)], 7: [(3, -40)], 15: [(3, -40)]})
+    write_thd(tmp_path, {7: [(3, -40)]}, amplitude=amplitude)
+    assert_fails(run_post("thd_post.py", tmp_path), "thd_c07.txt: fundamental is")
+
+
+@pytest.mark.parametrize("missing", [0, 7, 15])
+def test_thd_missing_code_fails(tmp_path, missing):
+    write_thd(tmp_path, {0: [(3, -40)], 7: [(3, -40)], 15: [(3, -40)]})
+    (tmp_path / f"thd_c{missing:02d}.txt").unlink()
+    assert_fails(run_post("thd_post.py", tmp_path), f"no thd_c{missing:02d}.txt")
+
+
+def test_thd_missing_declared_code_fails(tmp_path):
+    write_thd(tmp_path, {0: [(3, -40)], 7: [(3, -40)], 15: [(3, -40)]}, declared=12)
+    assert_fails(run_post("thd_post.py", tmp_path), "no thd_c12.txt")
+
+
+def test_thd_undeclared_code_fails(tmp_path):
+    write_thd(tmp_path, {7: [(3, -40)], 15: [(3, -40)]}, declared=15)
+    assert_fails(run_post("thd_post.py", tmp_path), "codes [7]")
+
+
+def test_thd_without_declared_code_fails(tmp_path):
+    write_thd(tmp_path, {0: [(3, -40)], 7: [(3, -40)], 15: [(3, -40)]})
+    (tmp_path / "thd_declared_code.txt").unlink()
+    assert_fails(run_post("thd_post.py", tmp_path), "thd_declared_code.txt: file not found")
+
+
+@pytest.mark.parametrize("declared", ["16", "7.5", "-2"])
+def test_thd_bad_declared_code_fails(tmp_path, declared):
+    write_thd(tmp_path, {15: [(3, -40)]}, declared=declared)
+    assert_fails(run_post("thd_post.py", tmp_path), "thd_declared_code.txt: code")
+
+
 def test_thd_partial_period_fails(tmp_path):
+    write_thd(tmp_path, {0: [(3, -40)], 15: [(3, -40)]})
     t, v = tone(20e6, 4, 500, [(3, -40)])
     write_wrdata(tmp_path / "thd_c07.txt", t[:-100], v[:-100])
     assert_fails(run_post("thd_post.py", tmp_path), "thd_c07.txt: record spans")
 
 
 def test_thd_code_without_padding_fails(tmp_path):
-    write_thd(tmp_path, {15: [(3, -38)]})
+    write_thd(tmp_path, {15: [(3, -38)]}, declared=15)
     shutil.copy(tmp_path / "thd_c15.txt", tmp_path / "thd_c7.txt")
     assert_fails(run_post("thd_post.py", tmp_path), "thd_c7.txt: the code must be two digits")
 
 
 def test_thd_without_files_fails(tmp_path):
-    assert_fails(run_post("thd_post.py", tmp_path), "no thd_cNN.txt files")
+    (tmp_path / "thd_declared_code.txt").write_text("-1\n")
+    assert_fails(run_post("thd_post.py", tmp_path), "no thd_c00.txt, thd_c07.txt, thd_c15.txt")
 
 
 # step
 
-def write_step(folder, initial=1.05, final=1.35, tau=4e-9):
+def write_step(folder, initial=1.05, final=1.35):
     t = np.linspace(0, 60e-9, 6001)
     write_wrdata(folder / "step.txt", t, second_order_step(t, 10e-9, initial, final, 0.7, 200e6))
     write_wrdata(folder / "step_centered.txt", t, exponential_step(t, 10e-9, -0.15, 0.15, 2e-9))
     (folder / "step_time.txt").write_text("1.0e-08\n")
-    vocm = 1.1 + 0.05 * np.exp(-(t - 20e-9) / tau) * (t >= 20e-9)
-    write_wrdata(folder / "codechange.txt", t, vocm, vector="vocm")
-    (folder / "codechange_time.txt").write_text("2.0e-08\n")
 
 
 @pytest.mark.parametrize("initial, final", [(1.05, 1.35), (1.35, 1.05)])
@@ -248,8 +318,8 @@ def test_step(tmp_path, initial, final):
     result = run_post("step_post.py", tmp_path)
     expected = 100 * np.exp(-np.pi * 0.7 / np.sqrt(1 - 0.49))
     assert figure(result, "overshoot_pct") == pytest.approx(expected, rel=5e-3)
-    assert figure(result, "recovery_ns") == pytest.approx(4 * np.log(5), rel=2e-3)
     assert figure(result, "settling_centered_ns") == pytest.approx(2 * np.log(100), rel=2e-3)
+    assert "recovery_ns" not in [name for name, _ in figures(result)]
 
 
 def test_step_settling_of_second_order_step(tmp_path):
@@ -264,8 +334,8 @@ def test_step_settling_of_second_order_step(tmp_path):
 
 def test_step_missing_time_fails(tmp_path):
     write_step(tmp_path)
-    (tmp_path / "codechange_time.txt").unlink()
-    assert_fails(run_post("step_post.py", tmp_path), "codechange_time.txt: file not found")
+    (tmp_path / "step_time.txt").unlink()
+    assert_fails(run_post("step_post.py", tmp_path), "step_time.txt: file not found")
 
 
 def test_step_garbled_time_fails(tmp_path):
@@ -277,8 +347,8 @@ def test_step_garbled_time_fails(tmp_path):
 def test_step_wrong_vector_fails(tmp_path):
     write_step(tmp_path)
     t = np.linspace(0, 60e-9, 6001)
-    write_wrdata(tmp_path / "codechange.txt", t, np.full_like(t, 1.1), vector="vout")
-    assert_fails(run_post("step_post.py", tmp_path), "expected vocm")
+    write_wrdata(tmp_path / "step.txt", t, second_order_step(t, 10e-9, 0, 0.3, 0.7, 200e6), vector="vocm")
+    assert_fails(run_post("step_post.py", tmp_path), "expected vout")
 
 
 def test_step_missing_centered_step_fails(tmp_path):
@@ -303,9 +373,42 @@ def test_step_centered_step_never_settled_fails(tmp_path):
     assert_fails(run_post("step_post.py", tmp_path), "never settles")
 
 
-def test_step_unsettled_fails(tmp_path):
-    write_step(tmp_path, tau=40e-9)
-    assert_fails(run_post("step_post.py", tmp_path), "still outside the 10 mV band")
+# codechange record
+
+def write_codechange(folder, tau=4e-9, differential_tau=2e-9):
+    t = np.linspace(0, 60e-9, 6001)
+    vocm = 1.1 + 0.05 * np.exp(-(t - 20e-9) / tau) * (t >= 20e-9)
+    write_wrdata(folder / "codechange.txt", t, vocm, vector="vocm")
+    vout = -0.02 * np.exp(-(t - 20e-9) / differential_tau) * (t >= 20e-9)
+    write_wrdata(folder / "codechange_differential.txt", t, vout)
+    (folder / "codechange_time.txt").write_text("2.0e-08\n")
+
+
+def test_codechange(tmp_path):
+    write_codechange(tmp_path)
+    result = run_post("records/codechange_post.py", tmp_path)
+    assert figure(result, "recovery_ns") == pytest.approx(4 * np.log(5), rel=2e-3)
+    assert figure(result, "vocm_peak_mv") == pytest.approx(50, rel=1e-6)
+    assert figure(result, "recovery_differential_ns") == pytest.approx(2 * np.log(2), rel=2e-3)
+    assert figure(result, "vout_peak_mv") == pytest.approx(20, rel=1e-6)
+
+
+def test_codechange_missing_time_fails(tmp_path):
+    write_codechange(tmp_path)
+    (tmp_path / "codechange_time.txt").unlink()
+    assert_fails(run_post("records/codechange_post.py", tmp_path), "codechange_time.txt: file not found")
+
+
+def test_codechange_wrong_vector_fails(tmp_path):
+    write_codechange(tmp_path)
+    t = np.linspace(0, 60e-9, 6001)
+    write_wrdata(tmp_path / "codechange.txt", t, np.full_like(t, 1.1), vector="vout")
+    assert_fails(run_post("records/codechange_post.py", tmp_path), "expected vocm")
+
+
+def test_codechange_unsettled_fails(tmp_path):
+    write_codechange(tmp_path, tau=40e-9)
+    assert_fails(run_post("records/codechange_post.py", tmp_path), "still outside the 10 mV band")
 
 
 # eye

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from ambgmc_measure import (
-    MeasureError, eye_opening_pct, harmonic_db, hd2_db, hd3_db, overshoot_pct, prbs7,
-    recovery_ns, thd_db)
+    MeasureError, eye_opening_pct, fundamental_pp, harmonic_db, hd2_db, hd3_db, overshoot_pct,
+    prbs7, recovery_ns, thd_db)
 from signals import nrz_with_isi, prbs_periods, second_order_step, tone
 
 F0 = 20e6
@@ -41,6 +41,22 @@ def test_thd_accepts_record_without_end_point():
 def test_thd_of_clean_tone_is_very_low():
     t, v = tone(F0, 10, 200)
     assert thd_db(t, v, F0) < -200
+
+
+@pytest.mark.parametrize("endpoint", [True, False])
+def test_fundamental_of_distorted_tone(endpoint):
+    # Harmonics and offset change the peak-to-peak but not the fundamental.
+    t, v = tone(F0, 1, 2000, [(2, -30), (3, -20)], amplitude=0.147, offset=1.1, endpoint=endpoint)
+    assert fundamental_pp(t, v, F0) == pytest.approx(0.294, rel=1e-9)
+    assert v.max() - v.min() != pytest.approx(0.294, rel=0.01)
+
+
+def test_fundamental_of_one_period_at_bench_step():
+    # One 50 ns period at 25 ps after linearize, as the thd bench writes it.
+    t = np.linspace(50e-9, 100e-9, 2001)
+    v = 0.15 * np.sin(2 * np.pi * F0 * t + 0.7) + 0.004 * np.sin(6 * np.pi * F0 * t)
+    assert fundamental_pp(t, v, F0) == pytest.approx(0.3, rel=1e-9)
+    assert hd3_db(t, v, F0) == pytest.approx(20 * np.log10(0.004 / 0.15), abs=1e-6)
 
 
 def test_thd_of_partial_period_fails():

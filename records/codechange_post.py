@@ -1,0 +1,43 @@
+"""codechange record figures"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
+
+from ambgmc_measure import context, read_numbers, read_tran, recovery_ns, run_post  # noqa: E402
+
+BAND = 10e-3
+
+
+def measure(folder):
+    (t_change,) = read_numbers(folder / "codechange_time.txt", 1)
+
+    # measure common-mode recovery
+    print("codechange_post: output common mode")
+    t, v = read_tran(folder / "codechange.txt", "vocm")
+    with context("codechange.txt"):
+        recovery = recovery_ns(t, v, t_change, BAND)
+        before = v[t < t_change][-1]
+        common_peak = np.abs(v[t >= t_change] - before).max()
+
+    # measure differential glitch
+    print("codechange_post: differential output")
+    t, v = read_tran(folder / "codechange_differential.txt", "vout")
+    with context("codechange_differential.txt"):
+        recovery_differential = recovery_ns(t, v, t_change, BAND)
+        before = v[t < t_change][-1]
+        differential_peak = np.abs(v[t >= t_change] - before).max()
+
+    return [
+        ("recovery_ns", recovery),
+        ("vocm_peak_mv", common_peak * 1e3),
+        ("recovery_differential_ns", recovery_differential),
+        ("vout_peak_mv", differential_peak * 1e3),
+    ]
+
+
+if __name__ == "__main__":
+    run_post(measure)

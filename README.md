@@ -161,23 +161,39 @@ compression.
 
 ## Commands
 
-Run every bench at the typical corner and print every figure, met or missed
-(it fails only when a bench cannot run):
+Run every bench at the typical corner and print every figure, met or missed:
 
 ```
 make
 ```
 
-Run the tests of the measurement, fitting and datasheet code:
+Each bench runs as its own `signoff sim` at tt, as many at once as the
+machine has cores (`make JOBS=4` to change that), and prints its figures and
+rows as it finishes. The whole table follows at the end. The job fails only
+when a bench cannot run, never for a missed row.
+
+Run the tests of the measurement, fitting, loop-margin and datasheet code:
 
 ```
 make test
 ```
 
-`make layout` draws biquad 3 into `build/gds/` (the main job and the sign-off
-do this first). `make signoff` runs the whole sign-off of the filter.
-`.ci/run` installs the Python packages, runs the tests, draws the layout and
-runs `signoff run` on both configurations.
+Both commands first install numpy, scipy, matplotlib and pytest for
+`python3`, and KLayout's module for `$PYTHON_EXE`, where they are missing
+(`make deps`). `make layout` draws biquad 3 into `build/gds/` (the main job
+and the sign-off do this first). `make signoff` runs the whole sign-off of
+the filter. `.ci/run` runs `make deps`, the tests and the layout, then
+`signoff run` on both configurations, and prints the wall time and CPU
+minutes of each.
+
+The benches start every operating point from the hints in
+`benches/ambgmc_nodeset.spice` and `benches/ambgmc_nodeset_bias.spice`,
+because Newton does not find the Gm loop's operating point from a zero start
+(`doc/failures.md`, Sign-off time). `make nodeset` refits them after a change
+to the circuit. A deck that includes them must set the temperature parameter
+`tnode` (`alterparam tnode = $temp`, then `reset`) before it solves, and a
+deck built on `benches/ambgmc_fixture.spice` sets the code with
+`alterparam ncode = N` and `reset`.
 
 These targets write the records in `doc/records/` that CI does not make,
 each with the command, date and revision of its run, failures included:
@@ -187,6 +203,7 @@ each with the command, date and revision of its run, failures included:
 | `make record-tuning` | cut-off and group delay of all 16 codes at the five corners from the model, codes 0, 7 and 15 beside it on transistors, the model's parameter sets in `model/params/` and `doc/plots/response.png` |
 | `make record-thd` | THD of the model at tt against output amplitude and tone frequency at codes 0, 7 and 15, one point beside it on transistors |
 | `make record-eye` | the eye at both bit rates on transistors at tt, `doc/plots/eye.png` |
+| `make record-codechange` | the output common mode after a code change from 0 to 15 while the filter runs, at the five corners |
 | `make crossed` | the shortest bench of each block at the crossed corners |
 | `make record-signoff` | the tables of the last `signoff run` of both configurations |
 
@@ -219,8 +236,8 @@ Python 3 with numpy, scipy, matplotlib and pytest.
 
 Gm follows 2.4/(2 rext), so a different rext scales every cut-off by the
 inverse ratio. A code change while the filter runs moves the output common
-mode for a while, which the common-mode loops remove (recovery printed by the
-`step` bench).
+mode for a while, which the common-mode loops remove (recovery recorded by
+`make record-codechange` in `doc/records/codechange.md`).
 
 ## Files
 
@@ -233,5 +250,5 @@ mode for a while, which the common-mode loops remove (recovery printed by the
 | `tests/` | tests of the measurement, fitting and datasheet code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `model/` | Verilog-A model, its characterisation and model bench, the record commands, and parameter sets by corner |
-| `records/` | configurations of the crossed corners and of the model records |
+| `records/` | configurations and scripts of the crossed corners, the model records, the code change record and the operating point fit |
 | `doc/` | datasheet, design review, design failures, records, plots and their scripts |

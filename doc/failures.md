@@ -146,6 +146,17 @@ regulator's compensated node, and later the undegenerated 36 uA pair, left
 rext ringing between 0.12 and 0.24 V at 4 us with 15 pF on the pin
 (`startup`, ff_cold). The kick was removed and the pair degenerated.
 
+**Regulator margin 44.97 degrees at ff_cold with 15 pF.** The first loop
+gain of the rext regulator (its amplifier, follower and mirror, broken at the
+follower's gate) read 51.0 degrees at tt and 44.97 degrees at ff_cold with
+15 pF on the pin, crossing at 1.73 MHz. A compensation device of W 300 in
+place of 200 (about 45 pF) gave 56.3 degrees, but the slower ao node left the
+reference current 11.4% off after a 1 us ramp at ss_hot and 6.0% at ss_cold,
+so it was reverted. A longer degeneration resistor (21 in place of 16 kohm)
+lowers the amplifier's gm without slowing its slew, and gives 48.9 degrees at
+ff_cold and 54.3 to 59.2 elsewhere with 15 pF (`gmloop`), with start-up
+within 3.39% at ss_hot (2.50% before, `startup`).
+
 ## Filter
 
 **Cut-off 318 MHz at code 0 and Q 40% high.** Node A carries three
@@ -222,6 +233,108 @@ lead-in bits and one period of 127, which holds every run of up to 7 equal
 bits, and the maximum step is 100 ps, a 37th of the 270 Mb/s bit. The run
 at tt took 6 minutes and read 99.8% at 155 Mb/s and 99.9% at 270 Mb/s
 (`signoff sim signoff/ambgmc.toml eye --corner tt`).
+
+## Sign-off time
+
+**Operating points through the transient fallback.** In the CI run of
+4ce54a6, 8 of 12 benches converged only by ngspice's transient fallback. At
+ss_cold every code of the `ac` run failed dynamic gmin stepping, true gmin
+stepping and source stepping before a transient op finished, which took 8.2
+minutes for one `ac` run, and at tt every operating point needed dynamic
+gmin stepping. Three things stood in Newton's way, found with op-only copies
+of the `ac` deck under signoff's own start-up file (`ngbehavior=hsa`; a deck
+run without it converges differently).
+- The Gm loop's error amplifier sets nbias with about 85 dB of DC gain on a
+  cascoded output, so the whole filter's current balance hangs on one node.
+  Its start-up detector and latch release are comparators of a microampere
+  or less, and with gmin stepping stalled near 0.6 uS at ss_cold they sat
+  mid-swing (kl at 0.99 V, sh at 1.10 V against 0 and 1.54 V at the
+  solution), with the release pulling against the loop.
+- The PMOS gate lines (pbias, pcas, cmr, the cmfb lines, the error
+  amplifier's mirror) move by 0.2 to 0.36 V between corners. Hints at the
+  typical design values, written against the rail that each node follows,
+  converged directly at tt, ss_hot, ff_cold and ff_hot but not at ss_cold.
+  There Newton converged only from within about a quarter of the distance
+  between the tt and ss_cold solutions, for the bias and Gm loop alone as
+  well as for the whole filter.
+- At tt, 1.8 V and -40 C the `tempco` runs of every code with bit 2 set still
+  fell back. One such transient op, rerun by hand, ended with the Gm loop
+  off (kl at 1.79 V, every tail off), the wrong state that the fallback can
+  leave. Newton converged directly once the banks' sd nodes were hinted at
+  the levels that the code drives.
+
+The hints are now `.nodeset` lines in `benches/ambgmc_nodeset.spice` (the
+filter as `xdut`) and `benches/ambgmc_nodeset_bias.spice` (the bias and Gm
+loop at the top of the cell, biquad and cmfb decks). `make nodeset` writes
+both with `records/nodeset_fit.py`, which fits each node as a + b vdd +
+c tnode + d sw_vth0_sky130_fd_pr__pfet_01v8_lvt over 11 operating points
+(the five corners, the same at 1.8 V, and tt at -40 and 125 C), with a
+largest residual of 31 mV. The last term is the kit's PMOS threshold shift of
+the process corner. Each deck sets `tnode` to its own temperature, and the
+fixture takes the code as the parameter `ncode`, which sets the code pins and
+the hints on the sd nodes of biquads 1 and 2, so each code is set by
+`alterparam` and `reset`. Biquad 3 has no sd hints, because its inner names
+differ between the drawn block and its schematic. A `reset` costs about 2.7 s,
+so an `ac` run now takes about 50 s in place of 10 s without the sd hints,
+and in place of up to 8.2 minutes with the fallback. The `cell` bench and
+the first points of the `startup` ramps still need gmin stepping, which is
+not the fallback. A ramp starts at 0 V of supply, where every node of the
+only solution is at 0 V whatever the hints say.
+
+**Margins read from the first sweep point.** The `gmloop` and `cmfb` decks
+took 180 degrees plus the phase at crossover less the phase at the first
+point. The Gm loop's sweep started at 10 Hz, above its dominant pole near
+55 Hz, so it read 95.4 degrees at ff_cold where a sweep from 0.01 Hz gives
+84.3, and a loop with a negative T(0) would have passed as a margin. Both
+decks now write Tian's Tv and Ti, and `measure/loop_post.py` requires T real
+within 1 degree and above 1 at the first point, unwraps the phase from there
+and fails otherwise. The sweeps start at 0.1 Hz (Gm loop), 1 Hz (regulator)
+and 1 kHz (CMFB loops), where T is real within 0.12 degrees. With the new
+lines the Gm loop reads 83.4 to 88.5 degrees and the worst CMFB loop 53.8
+degrees at ff_hot, against 98.8 and 54.4 before. The old CMFB lines read 0.6
+to 7.0 degrees high at ff_hot, loop by loop. Biquad 1's node A at ss_hot has
+the smallest DC loop gain, 1.22 dB, close to the line that now fails.
+
+**CMFB bench cost.** The `cmfb` deck swept 14 loops twice each from 100 kHz to
+100 GHz at 20 points a decade (38 CPU minutes over the corners, 9.3 minutes
+of it at ff_hot), and every AC redid an operating point that needed source
+stepping. The sweep now runs from 1 kHz to 1 GHz, within 0.015 degrees of a
+sweep at 40 points a decade at ff_hot, saves only the three vectors of each
+loop, and starts from hints on the bias lines and on each loop's nodes. One
+run takes 56 to 78 CPU seconds at the five corners.
+
+**Gm loop samples.** The 20 mismatch samples of the `gmloop` deck need the Gm
+error and the amplifier margins only. The deck reads `MC_MM_SWITCH` and skips
+the loop sweeps in a sample, which gives the same sample figures as before.
+
+**THD drive never checked.** The `thd` deck set the tone from the small-signal
+gain at 20 MHz, so a compressing chain was driven below 300 mVpp and read
+low distortion. The deck now takes a first record at a unity-gain tone with
+200 ps steps, scales the tone once from its fundamental, and records again,
+and `thd_post.py` fails when the fundamental is outside 300 mVpp +/- 3%. The
+fundamental now lands at 299.3 to 299.9 mVpp, where the AC scaling left it
+0.2 to 0.8% low.
+
+**THD records longer than needed.** Each code settled three periods and kept
+two at 25 ps. At ss_cold the two kept periods read alike (code 15: -36.046
+and -36.049 dB, -36.048 from both), so the record now settles one period and
+keeps one. The shortened record reads at most 0.07 dB worse, never better
+(code 0: -41.970 to -41.907 dB, code 7: -38.489 to -38.449, code 15: -36.048
+to -36.016, all at ss_cold with the AC-scaled tone). With the rescaled tone
+one `thd` run at ss_cold took 116 CPU seconds, against 301 before.
+
+**Coverage on a 1 MHz grid.** `ac_post.py` read the coverage error on targets
+1 MHz apart, which misses the worst target by up to half a step. The error is
+taken against the target, so the nearest code changes at the mean of two
+adjacent cut-offs, and the worst targets are those means and the band ends.
+Only those are evaluated now. At tt the figure moved from 4.698 to 4.710%, at
+ss_cold from 4.646 to 4.679%.
+
+**Code change judged by no row.** The `step` deck also changed the code from 0
+to 15 while running and printed a recovery time that no row judged, in a
+150 ns transient at 10 ps. It now lives in `make record-codechange`
+(`doc/records/codechange.md`), and a `step` run at ss_cold takes 65 CPU
+seconds, against 277.
 
 ## Layout
 
@@ -383,6 +496,21 @@ rs), fitted with the output capacitance to the admittance from 10 MHz to
 1 GHz (27.5 fF through 5.0 kohm per unit cell at ss_hot, 10.8 fF through
 11.5 kohm at tt). The model now lies within 2.4% at tt, 1.2% at ss_cold,
 1.3% at ss_hot, 0.9% at ff_cold and 2.9% at ff_hot.
+
+**Model bench took 12 CPU minutes over the corners.** Almost all of it was the
+DC sweep of the characterisation deck for the third-order term. Under
+signoff's `ngbehavior=hsa` every point of a `dc` sweep is a full operating
+point, and the deck's did not converge directly (dynamic gmin stepping at tt,
+source stepping at ff_hot), so 81 points cost 42 s at tt and 277 s at ff_hot.
+The sweep is now a slow transient ramp of the input with a point every 5 mV at
+a relative tolerance of 1e-6 (c3 within 0.005% of the DC sweep at every
+corner, 0.55% off at ff_hot with the default tolerance). The banks have a
+deck of their own held at the vcm that the first deck solved, the input
+capacitance is the mean of both inputs (one side alone moved by 1% with the
+sign of a residue of 1e-14 V on the cross-gated triode devices), and both
+decks start from the operating point hints. The bench takes 18 to 27 CPU
+seconds a corner against 73 to 352, model_cutoff reads 0.76 to 3.18%, and the
+planted fault still reads 10.45% at tt and 12.90% at ss_cold.
 
 ## Open
 

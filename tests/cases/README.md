@@ -12,3 +12,5 @@ Code 5 sits exactly at 150 MHz, so it is the group delay code. You can rewrite t
 The `bad` folder holds short files that the reader must reject: empty, header only, no header, a garbled field, a short row, a NaN, two vectors in one file and a time column out of order.
 
 The `ngspice` folder holds the files that ngspice itself writes for `rc.sp`, an RC low-pass of 1 kohm and 1 pF driven by a 20 MHz tone: an AC sweep and two periods of the linearized tone. You can rewrite them with `ngspice -b rc.sp` in that folder.
+
+The `loops` folder holds `ideal_loops.sp`, an ngspice deck of ideal two-pole loops with known phase margins, written in the format of the `gmloop` and `cmfb` benches, and its own notes.
