@@ -32,7 +32,7 @@ the transistors at each corner, runs the long records. The datasheet is
 ## Results
 
 The table comes from one run of `.ci/run` on a fresh clone of revision
-95d4b1c (2026-12-21), printed by `python3 doc/results_table.py` from that
+0864e03 (2026-12-21), printed by `python3 doc/results_table.py` from that
 run's `values.csv`. Each figure is the worst at its corner, over every code,
 input common mode and mismatch sample that the row covers. Every bench that
 runs the whole filter (`ac`, `tempco`, `thd`, `noise`, `supply`, `step`,
@@ -43,70 +43,94 @@ is drawn. The `cell` and `cmfb` benches use schematics only. The model rows
 compare the Verilog-A model, fitted in the same run, with the transistor
 chain. biquad3_q is the extracted block alone, from `signoff run
 signoff/ambgmc_biquad3.toml` in the same run. Stretch rows gate nothing.
-`doc/datasheet.md` gives the same figures with the records that CI does not
-make.
+`doc/datasheet.md` gives the figures of the earlier circuit with the records
+that CI does not make.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| coverage | <= 6 % | 4.7 | 4.65 | 3.84 | 4.38 | 4.51 |
-| coverage_mismatch | <= 6 % | 4.65 |  |  |  |  |
-| temperature_drift | <= 8 % | 6.95 |  | 6.58 |  | 8.96 |
-| group_delay | <= 0.5 ns | 0.0766 | 0.133 | 0.341 | 0.129 | 0.116 |
-| group_delay_mismatch | <= 0.5 ns | 0.136 |  |  |  |  |
+| coverage | <= 6 % | 4.71 | 4.68 | 4.05 | 4.41 | 4.57 |
+| coverage_mismatch | <= 6 % | 4.78 |  |  |  |  |
+| temperature_drift | <= 8 % | 6.97 |  | 6.53 |  | 8.92 |
+| group_delay | <= 0.5 ns | 0.0766 | 0.133 | 0.341 | 0.129 | 0.117 |
+| group_delay_mismatch | <= 0.5 ns | 0.147 |  |  |  |  |
 | dc_gain | >= -1.5 and <= 1.5 dB | -0.487 | -0.516 | -1.03 | -0.435 | -0.646 |
-| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -0.879 |  |  |  |  |
-| thd | <= -32 dB | -43.5 | -36 | -41.8 | -36.7 | -48.1 |
-| thd_mismatch | <= -32 dB | -36.4 |  |  |  |  |
-| thd_stretch | <= -38 dB (stretch) | -43.5 | -36 | -41.8 | -36.7 | -48.1 |
+| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -0.88 |  |  |  |  |
+| thd | <= -32 dB | -43.5 | -35.9 | -41.6 | -36.5 | -48 |
+| thd_mismatch | <= -32 dB | -36.5 |  |  |  |  |
+| thd_stretch | <= -38 dB (stretch) | -43.5 | -35.9 | -41.6 | -36.5 | -48 |
 | noise | <= 1.0 mV | 0.775 | 0.647 | 0.855 | 0.655 | 0.924 |
 | supply_current | <= 14 mA | 13.1 |  |  |  |  |
 | eye | >= 90 % | 99.9 |  |  |  |  |
-| step | <= 5 % | 0.0328 | 0.11 | 1.24 | 0.0117 | 0.00126 |
-| cmfb_phase_margin | >= 45 deg | 68 | 83 | 75.1 | 67.1 | 54.4 |
-| gm_loop_phase_margin | >= 45 deg | 98.8 | 96.9 | 96.1 | 95.4 | 95.4 |
-| startup | <= 5 % | 0.00986 | 0.101 | 2.5 | 0.00107 | 0.00122 |
-| model_cutoff | <= 5 % | 2.38 | 1.2 | 1.34 | 0.94 | 2.9 |
-| model_delay_all_codes | <= 0.5 ns (stretch) | 0.192 | 0.215 | 0.21 | 0.213 | 0.222 |
-| coverage_input_cm | <= 6 % | 4.7 | 4.68 | 3.84 | 4.4 | 4.53 |
-| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.586 | -0.675 | -1.43 | -0.616 | -0.689 |
-| group_delay_input_cm | <= 0.5 ns | 0.0766 | 0.133 | 0.427 | 0.13 | 0.117 |
-| thd_input_cm | <= -32 dB | -43.4 | -35.8 | -40.4 | -36.5 | -47.8 |
-| cell_gm | >= 1.164 and <= 1.236 mS (stretch) | 1.2 | 1.2 | 1.2 | 1.21 | 1.2 |
+| step | <= 5 % | 0.0341 | 0.109 | 1.24 | 0.011 | 0.00126 |
+| cmfb_phase_margin | >= 45 deg | 67.5 | 81 | 73.5 | 66.6 | 53.8 |
+| gm_loop_phase_margin | >= 45 deg | 86.2 | 85.5 | 88.5 | 83.4 | 87.1 |
+| rext_regulator_phase_margin | >= 45 deg | 54.3 | 58.5 | 59.2 | 48.9 | 51.9 |
+| startup | <= 5 % | 0.00977 | 0.241 | 3.39 | 0.00126 | 0.00189 |
+| model_cutoff | <= 5 % | 2.11 | 0.998 | 1.01 | 0.754 | 3.17 |
+| model_delay_all_codes | <= 0.5 ns (stretch) | 0.196 | 0.216 | 0.208 | 0.215 | 0.219 |
+| coverage_input_cm | <= 6 % | 4.71 | 4.68 | 4.07 | 4.41 | 4.58 |
+| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.58 | -0.674 | -1.42 | -0.616 | -0.689 |
+| group_delay_input_cm | <= 0.5 ns | 0.0766 | 0.133 | 0.428 | 0.13 | 0.117 |
+| thd_input_cm | <= -32 dB | -43.3 | -35.6 | -40.2 | -36.4 | -47.7 |
+| cell_gm | >= 1.164 and <= 1.236 mS (stretch) | 1.2 | 1.2 | 1.2 | 1.21 | 1.21 |
 | cell_gm_input_cm | >= 1.164 and <= 1.236 mS (stretch) | 1.19 | 1.18 | 1.24 | 1.18 | 1.2 |
 | cell_gm_input_cm_high | >= 1.164 and <= 1.236 mS (stretch) | 1.21 | 1.21 | 1.15 | 1.23 | 1.2 |
-| cell_a0 | >= 100 (stretch) | 176 | 154 | 76.1 | 185 | 157 |
+| cell_a0 | >= 100 (stretch) | 176 | 154 | 76 | 185 | 156 |
 | cell_gain_budget | <= 0.1 | 0.0532 | 0.0607 | 0.123 | 0.0507 | 0.0599 |
 | cell_hd3 | <= -42 dB (stretch) | -50.4 | -42.1 | -52.1 | -43.3 | -65.9 |
 | cell_phase | <= 3 deg (stretch) | 2.79 | 3 | 2.72 | 2.86 | 2.66 |
-| cell_saturation | >= 50 mV (stretch) | 45.9 | 27.8 | 25.6 | 34.2 | 14.2 |
-| cell_pcas | >= 0.25 V (stretch) | 0.977 | 0.692 | 0.711 | 1.22 | 1.25 |
-| cell_cmfb_line | >= 0 mV (stretch) | 651 | 403 | 510 | 799 | 896 |
-| cell_gm_drift | <= 6 % (stretch) | 0.335 | 0.326 | 0.326 | 0.324 | 0.324 |
-| gm_loop_error | >= -2 and <= 2 % | 0.1 | 0.0717 | 0.0167 | 0.625 | 0.331 |
-| gm_loop_error_mismatch | <= 2 % | 3.35 |  |  |  |  |
-| gm_loop_amplifier_low | >= 50 mV | 368 | 502 | 316 | 417 | 154 |
+| cell_saturation | >= 50 mV (stretch) | 45.9 | 27.8 | 25.6 | 34.2 | 14.3 |
+| cell_pcas | >= 0.25 V (stretch) | 0.976 | 0.692 | 0.71 | 1.22 | 1.25 |
+| cell_cmfb_line | >= 0 mV (stretch) | 651 | 404 | 510 | 799 | 895 |
+| cell_gm_drift | <= 6 % (stretch) | 0.311 | 0.302 | 0.302 | 0.299 | 0.299 |
+| gm_loop_error | >= -2 and <= 2 % | 0.115 | 0.0442 | 0.045 | 0.63 | 0.421 |
+| gm_loop_error_mismatch | <= 2 % | 3.44 |  |  |  |  |
+| gm_loop_amplifier_low | >= 50 mV | 368 | 502 | 316 | 417 | 155 |
 | gm_loop_amplifier_high | >= 50 mV | 406 | 418 | 125 | 643 | 269 |
-| gm_loop_amplifier_low_mismatch | >= 50 mV | 351 |  |  |  |  |
+| gm_loop_amplifier_low_mismatch | >= 50 mV | 352 |  |  |  |  |
 | gm_loop_amplifier_high_mismatch | >= 50 mV | 382 |  |  |  |  |
 | vcm_range | >= 1.0 and <= 1.2 V | 1.1 | 1.06 | 1.02 | 1.17 | 1.14 |
 | eye_cold | >= 90 % |  | 99.5 |  |  |  |
-| step_settling | <= 8.5 ns | 5.19 | 5.37 | 7.32 | 5.2 | 6.42 |
-| step_settling_overdrive | <= 8.5 ns (stretch) | 22.5 | 52.5 | 7.49 | 23.8 | 5.81 |
-| startup_max_pad | <= 5 % | 0.00986 | 0.101 | 2.35 | 0.00107 | 0.00122 |
-| startup_max_pad_slow | <= 5 % | 0.000289 | 0.000479 | 6.4e-05 | 0.0003 | 0.000102 |
+| step_settling | <= 8.5 ns | 5.18 | 5.37 | 7.32 | 5.2 | 6.42 |
+| step_settling_overdrive | <= 8.5 ns (stretch) | 22.5 | 52.4 | 7.49 | 23.8 | 5.81 |
+| startup_max_pad | <= 5 % | 0.00935 | 0.241 | 3.17 | 0.00126 | 0.00155 |
+| startup_max_pad_slow | <= 5 % | 0.000184 | 0 | 0.000192 | 0.00044 | 0.000367 |
 | biquad3_q (drawn block, extracted) | >= 0.98 and <= 1.06 | 1.04 | 1.03 | 0.994 | 1.02 | 1.03 |
 
 `signoff run signoff/ambgmc.toml` ended SIGNOFF OPEN: every row met except
-temperature_drift (8.96% at ff_hot), cell_gain_budget (0.123 at ss_hot) and
-gm_loop_error_mismatch (3.35%), which are listed with their reasons, best
+temperature_drift (8.92% at ff_hot), cell_gain_budget (0.123 at ss_hot) and
+gm_loop_error_mismatch (3.44%), which are listed with their reasons, best
 figures and recorded attempts in `signoff/pending` (printed by CI) and
-`doc/failures.md`, and both planted circuit faults were caught.
+`doc/failures.md`, and both planted circuit faults were caught. Every
+operating point of the run converged without ngspice's transient fallback.
 `signoff/ambgmc_biquad3.toml` ended SIGNOFF PASS (DRC, LVS, extraction,
-biquad3_q and its planted layout fault). The filter's sign-off took 57
-minutes of that CI run and the drawn block's 2 minutes, against the 30
-minutes that CI aims at. The longest parts are the 35 `ac` runs, the `cmfb`
-and `step` benches, the `model` bench at five corners and its planted fault,
-which reruns it.
+biquad3_q and its planted layout fault).
+
+The whole `.ci/run` took 17 minutes on 8 cores. The filter's sign-off took
+921 s of wall time and 98.0 CPU minutes, and the drawn block's 58 s and 3.3
+CPU minutes, 101.3 CPU minutes in all, within the budget of 200 CPU minutes
+that lets a 2-core machine finish inside CI's 120 minutes. `python3 doc/bench_times.py` gives the minutes of
+each bench from its run folders. Each run is one ngspice process on one
+thread, and the folders' file times give its length. The fault rows rerun
+their bench at every corner.
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| ac | 35 | 35.0 | 2.1 min (ff_cold) |
+| cell | 5 | 1.5 | 0.5 min (ff_hot) |
+| cmfb | 5 | 6.5 | 1.5 min (ff_cold) |
+| eye | 2 | 5.1 | 2.7 min (tt) |
+| gmloop | 25 | 3.7 | 0.6 min (ff_cold) |
+| model | 5 | 1.5 | 0.4 min (ff_cold) |
+| noise | 5 | 1.1 | 0.3 min (ff_cold) |
+| startup | 5 | 7.6 | 2.6 min (ff_hot) |
+| step | 5 | 8.8 | 2.7 min (ff_cold) |
+| supply | 1 | 0.3 | 0.3 min (tt) |
+| tempco | 3 | 7.9 | 3.3 min (ff_hot_vdd_1.8) |
+| thd | 25 | 14.2 | 1.3 min (ff_cold) |
+| gmloop (fault gmloop_sink_width) | 5 | 3.3 | 1.4 min (ff_cold) |
+| model (fault ota_cascode_wire) | 5 | 1.5 | 0.4 min (ff_cold) |
+| all | 131 | 97.9 | |
 
 The drawn biquad 3 holds its nodes 82 to 182 mV above vcm at every corner,
 because its fingers fall in narrower bins of the kit's models than the
