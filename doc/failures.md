@@ -334,7 +334,8 @@ ss_cold from 4.646 to 4.679%.
 to 15 while running and printed a recovery time that no row judged, in a
 150 ns transient at 10 ps. It now lives in `make record-codechange`
 (`doc/records/codechange.md`), and a `step` run at ss_cold takes 65 CPU
-seconds, against 277.
+seconds, against 277. The step figures did not move (ss_cold: overshoot
+0.1098%, settling 5.372 ns centred and 52.53 ns from 0 to 300 mV).
 
 ## Layout
 
