@@ -119,32 +119,34 @@ it_i2v_c15 0 x_i2v_c15 dc 0 ac 0
 * The line sits a PMOS gate voltage below vdd, so its hint takes the
 * temperature and PMOS threshold terms of ambgmc_nodeset_bias.spice, fitted
 * to those runs. The banks' sd nodes sit at the level that the code drives.
-.nodeset v(x_bq1a_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq1a_c0.p)={0.4*vdd+0.384} v(xbq1a_c0.n)={0.4*vdd+0.384}
+.param node_hint={0.4*vdd+0.384}
+.param line_hint={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
+.nodeset v(x_bq1a_c0)={line_hint} v(xbq1a_c0.p)={node_hint} v(xbq1a_c0.n)={node_hint}
 .nodeset v(xbq1a_c0.xnode.xbank.sd0)={vdd} v(xbq1a_c0.xnode.xbank.sd1)={vdd} v(xbq1a_c0.xnode.xbank.sd2)={vdd} v(xbq1a_c0.xnode.xbank.sd3)={vdd}
-.nodeset v(x_bq1a_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq1a_c15.p)={0.4*vdd+0.384} v(xbq1a_c15.n)={0.4*vdd+0.384}
+.nodeset v(x_bq1a_c15)={line_hint} v(xbq1a_c15.p)={node_hint} v(xbq1a_c15.n)={node_hint}
 .nodeset v(xbq1a_c15.xnode.xbank.sd0)=0 v(xbq1a_c15.xnode.xbank.sd1)=0 v(xbq1a_c15.xnode.xbank.sd2)=0 v(xbq1a_c15.xnode.xbank.sd3)=0
-.nodeset v(x_bq1b_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq1b_c0.p)={0.4*vdd+0.384} v(xbq1b_c0.n)={0.4*vdd+0.384}
+.nodeset v(x_bq1b_c0)={line_hint} v(xbq1b_c0.p)={node_hint} v(xbq1b_c0.n)={node_hint}
 .nodeset v(xbq1b_c0.xnode.xbank.sd0)={vdd} v(xbq1b_c0.xnode.xbank.sd1)={vdd} v(xbq1b_c0.xnode.xbank.sd2)={vdd} v(xbq1b_c0.xnode.xbank.sd3)={vdd}
-.nodeset v(x_bq1b_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq1b_c15.p)={0.4*vdd+0.384} v(xbq1b_c15.n)={0.4*vdd+0.384}
+.nodeset v(x_bq1b_c15)={line_hint} v(xbq1b_c15.p)={node_hint} v(xbq1b_c15.n)={node_hint}
 .nodeset v(xbq1b_c15.xnode.xbank.sd0)=0 v(xbq1b_c15.xnode.xbank.sd1)=0 v(xbq1b_c15.xnode.xbank.sd2)=0 v(xbq1b_c15.xnode.xbank.sd3)=0
-.nodeset v(x_bq2a_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq2a_c0.p)={0.4*vdd+0.384} v(xbq2a_c0.n)={0.4*vdd+0.384}
+.nodeset v(x_bq2a_c0)={line_hint} v(xbq2a_c0.p)={node_hint} v(xbq2a_c0.n)={node_hint}
 .nodeset v(xbq2a_c0.xnode.xbank.sd0)={vdd} v(xbq2a_c0.xnode.xbank.sd1)={vdd} v(xbq2a_c0.xnode.xbank.sd2)={vdd} v(xbq2a_c0.xnode.xbank.sd3)={vdd}
-.nodeset v(x_bq2a_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq2a_c15.p)={0.4*vdd+0.384} v(xbq2a_c15.n)={0.4*vdd+0.384}
+.nodeset v(x_bq2a_c15)={line_hint} v(xbq2a_c15.p)={node_hint} v(xbq2a_c15.n)={node_hint}
 .nodeset v(xbq2a_c15.xnode.xbank.sd0)=0 v(xbq2a_c15.xnode.xbank.sd1)=0 v(xbq2a_c15.xnode.xbank.sd2)=0 v(xbq2a_c15.xnode.xbank.sd3)=0
-.nodeset v(x_bq2b_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq2b_c0.p)={0.4*vdd+0.384} v(xbq2b_c0.n)={0.4*vdd+0.384}
+.nodeset v(x_bq2b_c0)={line_hint} v(xbq2b_c0.p)={node_hint} v(xbq2b_c0.n)={node_hint}
 .nodeset v(xbq2b_c0.xnode.xbank.sd0)={vdd} v(xbq2b_c0.xnode.xbank.sd1)={vdd} v(xbq2b_c0.xnode.xbank.sd2)={vdd} v(xbq2b_c0.xnode.xbank.sd3)={vdd}
-.nodeset v(x_bq2b_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq2b_c15.p)={0.4*vdd+0.384} v(xbq2b_c15.n)={0.4*vdd+0.384}
+.nodeset v(x_bq2b_c15)={line_hint} v(xbq2b_c15.p)={node_hint} v(xbq2b_c15.n)={node_hint}
 .nodeset v(xbq2b_c15.xnode.xbank.sd0)=0 v(xbq2b_c15.xnode.xbank.sd1)=0 v(xbq2b_c15.xnode.xbank.sd2)=0 v(xbq2b_c15.xnode.xbank.sd3)=0
-.nodeset v(x_bq3a_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq3a_c0.p)={0.4*vdd+0.384} v(xbq3a_c0.n)={0.4*vdd+0.384}
+.nodeset v(x_bq3a_c0)={line_hint} v(xbq3a_c0.p)={node_hint} v(xbq3a_c0.n)={node_hint}
 .nodeset v(xbq3a_c0.xnode.xbank.sd0)={vdd} v(xbq3a_c0.xnode.xbank.sd1)={vdd} v(xbq3a_c0.xnode.xbank.sd2)={vdd} v(xbq3a_c0.xnode.xbank.sd3)={vdd}
-.nodeset v(x_bq3a_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq3a_c15.p)={0.4*vdd+0.384} v(xbq3a_c15.n)={0.4*vdd+0.384}
+.nodeset v(x_bq3a_c15)={line_hint} v(xbq3a_c15.p)={node_hint} v(xbq3a_c15.n)={node_hint}
 .nodeset v(xbq3a_c15.xnode.xbank.sd0)=0 v(xbq3a_c15.xnode.xbank.sd1)=0 v(xbq3a_c15.xnode.xbank.sd2)=0 v(xbq3a_c15.xnode.xbank.sd3)=0
-.nodeset v(x_bq3b_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq3b_c0.p)={0.4*vdd+0.384} v(xbq3b_c0.n)={0.4*vdd+0.384}
+.nodeset v(x_bq3b_c0)={line_hint} v(xbq3b_c0.p)={node_hint} v(xbq3b_c0.n)={node_hint}
 .nodeset v(xbq3b_c0.xnode.xbank.sd0)={vdd} v(xbq3b_c0.xnode.xbank.sd1)={vdd} v(xbq3b_c0.xnode.xbank.sd2)={vdd} v(xbq3b_c0.xnode.xbank.sd3)={vdd}
-.nodeset v(x_bq3b_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xbq3b_c15.p)={0.4*vdd+0.384} v(xbq3b_c15.n)={0.4*vdd+0.384}
+.nodeset v(x_bq3b_c15)={line_hint} v(xbq3b_c15.p)={node_hint} v(xbq3b_c15.n)={node_hint}
 .nodeset v(xbq3b_c15.xnode.xbank.sd0)=0 v(xbq3b_c15.xnode.xbank.sd1)=0 v(xbq3b_c15.xnode.xbank.sd2)=0 v(xbq3b_c15.xnode.xbank.sd3)=0
-.nodeset v(x_i2v_c0)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xi2v_c0.p)={0.4*vdd+0.384} v(xi2v_c0.n)={0.4*vdd+0.384}
-.nodeset v(x_i2v_c15)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xi2v_c15.p)={0.4*vdd+0.384} v(xi2v_c15.n)={0.4*vdd+0.384}
+.nodeset v(x_i2v_c0)={line_hint} v(xi2v_c0.p)={node_hint} v(xi2v_c0.n)={node_hint}
+.nodeset v(x_i2v_c15)={line_hint} v(xi2v_c15.p)={node_hint} v(xi2v_c15.n)={node_hint}
 
 .control
 set num_threads=1

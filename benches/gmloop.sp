@@ -34,17 +34,19 @@ cloadn outn 0 150f
 * Without them every operating point at ss_cold fell back to a transient
 * one. The hints are those of the cmfb bench's loop copies, and the banks'
 * sd nodes sit at the level that the code drives.
-.nodeset v(xchain.xbq1.ap)={0.4*vdd+0.384} v(xchain.xbq1.an)={0.4*vdd+0.384} v(xchain.b1p)={0.4*vdd+0.384} v(xchain.b1n)={0.4*vdd+0.384}
-.nodeset v(xchain.xbq1.cmfba)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xchain.xbq1.cmfbb)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
-.nodeset v(xchain.xbq2.ap)={0.4*vdd+0.384} v(xchain.xbq2.an)={0.4*vdd+0.384} v(xchain.b2p)={0.4*vdd+0.384} v(xchain.b2n)={0.4*vdd+0.384}
-.nodeset v(xchain.xbq2.cmfba)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xchain.xbq2.cmfbb)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
-.nodeset v(xchain.xbq3.ap)={0.4*vdd+0.384} v(xchain.xbq3.an)={0.4*vdd+0.384} v(xchain.b3p)={0.4*vdd+0.384} v(xchain.b3n)={0.4*vdd+0.384}
-.nodeset v(xchain.xbq3.cmfba)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(xchain.xbq3.cmfbb)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
+.param node_hint={0.4*vdd+0.384}
+.param line_hint={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
+.nodeset v(xchain.xbq1.ap)={node_hint} v(xchain.xbq1.an)={node_hint} v(xchain.b1p)={node_hint} v(xchain.b1n)={node_hint}
+.nodeset v(xchain.xbq1.cmfba)={line_hint} v(xchain.xbq1.cmfbb)={line_hint}
+.nodeset v(xchain.xbq2.ap)={node_hint} v(xchain.xbq2.an)={node_hint} v(xchain.b2p)={node_hint} v(xchain.b2n)={node_hint}
+.nodeset v(xchain.xbq2.cmfba)={line_hint} v(xchain.xbq2.cmfbb)={line_hint}
+.nodeset v(xchain.xbq3.ap)={node_hint} v(xchain.xbq3.an)={node_hint} v(xchain.b3p)={node_hint} v(xchain.b3n)={node_hint}
+.nodeset v(xchain.xbq3.cmfba)={line_hint} v(xchain.xbq3.cmfbb)={line_hint}
 .nodeset v(xchain.xbq1.xba.sd0)=0 v(xchain.xbq1.xba.sd1)=0 v(xchain.xbq1.xba.sd2)=0 v(xchain.xbq1.xba.sd3)={vdd}
 .nodeset v(xchain.xbq1.xbb.sd0)=0 v(xchain.xbq1.xbb.sd1)=0 v(xchain.xbq1.xbb.sd2)=0 v(xchain.xbq1.xbb.sd3)={vdd}
 .nodeset v(xchain.xbq2.xba.sd0)=0 v(xchain.xbq2.xba.sd1)=0 v(xchain.xbq2.xba.sd2)=0 v(xchain.xbq2.xba.sd3)={vdd}
 .nodeset v(xchain.xbq2.xbb.sd0)=0 v(xchain.xbq2.xbb.sd1)=0 v(xchain.xbq2.xbb.sd2)=0 v(xchain.xbq2.xbb.sd3)={vdd}
-.nodeset v(xchain.cmfbo)={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt} v(outp)={0.4*vdd+0.384} v(outn)={0.4*vdd+0.384}
+.nodeset v(xchain.cmfbo)={line_hint} v(outp)={node_hint} v(outn)={node_hint}
 
 * probe cell on the line, outputs held at vcm, for the Gm that the loop sets
 vdiff vdiff 0 dc 0 ac 0

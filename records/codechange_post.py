@@ -12,24 +12,24 @@ from ambgmc_measure import context, read_numbers, read_tran, recovery_ns, run_po
 BAND = 10e-3
 
 
+def settling(folder, name, vector, t_change):
+    """Recovery time and largest departure from the level before the change."""
+    t, v = read_tran(folder / name, vector)
+    with context(name):
+        before = v[t < t_change][-1]
+        return recovery_ns(t, v, t_change, BAND), np.abs(v[t >= t_change] - before).max()
+
+
 def measure(folder):
     (t_change,) = read_numbers(folder / "codechange_time.txt", 1)
 
     # measure common-mode recovery
     print("codechange_post: output common mode")
-    t, v = read_tran(folder / "codechange.txt", "vocm")
-    with context("codechange.txt"):
-        recovery = recovery_ns(t, v, t_change, BAND)
-        before = v[t < t_change][-1]
-        common_peak = np.abs(v[t >= t_change] - before).max()
+    recovery, common_peak = settling(folder, "codechange.txt", "vocm", t_change)
 
     # measure differential glitch
     print("codechange_post: differential output")
-    t, v = read_tran(folder / "codechange_differential.txt", "vout")
-    with context("codechange_differential.txt"):
-        recovery_differential = recovery_ns(t, v, t_change, BAND)
-        before = v[t < t_change][-1]
-        differential_peak = np.abs(v[t >= t_change] - before).max()
+    recovery_differential, differential_peak = settling(folder, "codechange_differential.txt", "vout", t_change)
 
     return [
         ("recovery_ns", recovery),
