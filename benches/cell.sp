@@ -18,12 +18,14 @@ xloop rext vcm vtop vbot vref nbias nbias pbias ncas pcas ibias vdd 0 ambgmc_gml
 vdiff vdiff 0 dc 0 ac 1 sin(0 0.15 20meg)
 voff voff 0 dc 0
 ecm incm 0 poly(2) vcm 0 voff 0 0 1 1
-einp inp incm vdiff 0 0.5
-einn inn incm vdiff 0 -0.5
+einp drivep incm vdiff 0 0.5
+einn driven incm vdiff 0 -0.5
+vsenseinp drivep inp dc 0
+vsenseinn driven inn dc 0
 
 * unit cell, outputs held at vcm plus a differential test voltage
 xdut inp inn outp outn cmfb nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
-xcm holdp holdn vcm cmfb nbias vdd 0 ambgmc_cmfb n=1
+xcm holdp holdn vcm cmfb nbias pcas vdd 0 ambgmc_cmfb n=1
 vout vout 0 dc 0 ac 0
 eholdp holdp 0 poly(2) vcm 0 vout 0 0 1 0.5
 eholdn holdn 0 poly(2) vcm 0 vout 0 0 1 -0.5
@@ -34,9 +36,9 @@ vsensen holdn outn dc 0
 xfw vcm vcm bp bn cmfbb nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
 xfb bp bn fbp fbn cmfbfb nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
 xnext bp bn nxp nxn cmfbnx nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
-xcmb bp bn vcm cmfbb nbias vdd 0 ambgmc_cmfb n=1
-xcmfb fbp fbn vcm cmfbfb nbias vdd 0 ambgmc_cmfb n=1
-xcmnx nxp nxn vcm cmfbnx nbias vdd 0 ambgmc_cmfb n=1
+xcmb bp bn vcm cmfbb nbias pcas vdd 0 ambgmc_cmfb n=1
+xcmfb fbp fbn vcm cmfbfb nbias pcas vdd 0 ambgmc_cmfb n=1
+xcmnx nxp nxn vcm cmfbnx nbias pcas vdd 0 ambgmc_cmfb n=1
 efbp fbp 0 vcm 0 1
 efbn fbn 0 vcm 0 1
 enxp nxp 0 vcm 0 1
@@ -162,10 +164,15 @@ set hd3_db = "$&hd3_db"
 * Run the drift last, because it leaves the supply and temperature changed.
 * The loop variable is not named temp, which is taken by ngspice.
 echo "cell: transconductance at -40, 27 and 125 C, 1.8 V"
-alter vdd dc=1.8
+alterparam vdd = 1.8
+save i(vsenseinp) i(vsenseinn)
 set gm_high = 0
 set gm_low = 1
 foreach celsius -40 27 125
+
+  * move the operating point hints with the supply and temperature
+  alterparam tnode = $celsius
+  reset
   option temp=$celsius
   ac lin 1 1k 1k
   let gm_at = real(i(vsensen) - i(vsensep))
@@ -180,9 +187,57 @@ foreach celsius -40 27 125
     set gm_room = $gm_at
   end
   echo "cell: Gm at $celsius C is $gm_at S"
+
+  * headroom and capacitance at the two ends
+  if $celsius = 27
+    continue
+  end
+  if $celsius < 0
+    set end = cold
+  else
+    set end = hot
+  end
+  echo "cell: headroom and capacitance at $celsius C"
+  op
+  let cascode_at = 1
+  foreach device xc1 xc2
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    if margin < cascode_at
+      let cascode_at = margin
+    end
+  end
+  let cascode_at = 1000*cascode_at
+  set cascode_margin_{$end}_mv = "$&cascode_at"
+  let pair_at = 1
+  foreach device xm1 xm2
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    if margin < pair_at
+      let pair_at = margin
+    end
+  end
+  let pair_at = 1000*pair_at
+  set pair_margin_{$end}_mv = "$&pair_at"
+
+  * input, then output, capacitance at 300 MHz
+  ac lin 1 300meg 300meg
+  let cin_at = 1e15*imag(i(vsenseinp) - i(vsenseinn))/(2*pi*300e6)
+  set cin_{$end}_ff = "$&cin_at"
+  alter vdiff acmag=0
+  alter vout acmag=1
+  ac lin 1 300meg 300meg
+  let cout_at = 1e15*imag(i(vsensep) - i(vsensen))/(2*pi*300e6)
+  set cout_{$end}_ff = "$&cout_at"
+  alter vout acmag=0
+  alter vdiff acmag=1
 end
 let gm_drift_pct = 100*($gm_high - $gm_low)/$gm_room
 set gm_drift_pct = "$&gm_drift_pct"
+let cascode_margin_swing_mv = abs($cascode_margin_hot_mv - $cascode_margin_cold_mv)
+set cascode_margin_swing_mv = "$&cascode_margin_swing_mv"
+let cin_drift_ff = abs($cin_hot_ff - $cin_cold_ff)
+set cin_drift_ff = "$&cin_drift_ff"
+let cout_drift_ff = abs($cout_hot_ff - $cout_cold_ff)
+set cout_drift_ff = "$&cout_drift_ff"
 
 echo "gm_ms = $gm_ms"
 echo "a0 = $a0"
@@ -198,5 +253,16 @@ echo "cout_ff = $cout_ff"
 echo "gm_drift_pct = $gm_drift_pct"
 echo "gm_large_err_pct = $gm_large_err_pct"
 echo "itail_ua = $itail_ua"
+echo "cascode_margin_cold_mv = $cascode_margin_cold_mv"
+echo "cascode_margin_hot_mv = $cascode_margin_hot_mv"
+echo "cascode_margin_swing_mv = $cascode_margin_swing_mv"
+echo "pair_margin_cold_mv = $pair_margin_cold_mv"
+echo "pair_margin_hot_mv = $pair_margin_hot_mv"
+echo "cin_cold_ff = $cin_cold_ff"
+echo "cin_hot_ff = $cin_hot_ff"
+echo "cin_drift_ff = $cin_drift_ff"
+echo "cout_cold_ff = $cout_cold_ff"
+echo "cout_hot_ff = $cout_hot_ff"
+echo "cout_drift_ff = $cout_drift_ff"
 .endc
 .end

@@ -7,7 +7,7 @@ import re
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["ambgmc_sizes", "ambgmc_ota", "ambgmc_cmfb", "ambgmc_bank", "ambgmc_biquad3"]
+SIZES = os.path.join(ROOT, "cells", "ambgmc_sizes.spice")
 TOP = "ambgmc_biquad3"
 OUT = os.path.join(ROOT, "build", "gds", TOP + ".gds")
 
@@ -31,83 +31,140 @@ HEAD_WIDTH = 0.27
 HEAD_GAP = 0.25
 STRIPE = 0.26
 TRACK = 0.3
-TRACK_PITCH = 0.8
+TRACK_SPACE = 0.5
 POWER_TRACK = 0.8
 TRUNK = 0.4
-TRUNK_PITCH = 0.9
+TRUNK_GAP = 0.5
 STRIP_GAP = 0.8
 RING = 0.5
 RING_MARGIN = 0.8
 SLICE_GAP = 1.5
 TAP_BAND = 1.0
+BUS_SPACE = 0.7
+
+# Nodes A and B run on 4 um met2 lines, 1.6 um met3 trunks and 1 um
+# tracks in the rows, which keeps each node's wiring resistance times its
+# capacitance at w0 well below 0.02 rad (layout/ambgmc_biquad3_rc.md).
+NODES = {"ap", "an", "outp", "outn"}
+NODE_LINE = 4.0
+NODE_TRUNK = 1.6
+NODE_TRACK = 1.0
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+NLVT = NFET + "_lvt"
+PLVT = PFET + "_lvt"
 
 
 def snap(value):
     return round(value / GRID) * GRID
 
 
-# cell netlists
+# finger table
 
-def read_netlists():
-    params = {}
-    subckts = {}
-    current = None
-    for name in CELLS:
-        with open(os.path.join(ROOT, "cells", name + ".spice")) as handle:
-            lines = []
-            for raw in handle:
-                line = raw.split(";")[0].rstrip()
-                if line.startswith("+") and lines:
-                    lines[-1] += " " + line[1:]
-                elif line and not line.startswith("*"):
-                    lines.append(line)
-        for line in lines:
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".param":
-                for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                    params[key] = evaluate(value, params)
-            elif keyword == ".subckt":
-                ports = [word for word in words[2:] if "=" not in word]
-                defaults = dict(re.findall(r"(\w+)=(\S+)", line))
-                current = {"ports": ports, "defaults": defaults, "items": []}
-                subckts[words[1]] = current
-            elif keyword == ".ends":
-                current = None
-            elif current is not None and keyword[0] in "xc":
-                nets = [word for word in words[1:] if "=" not in word]
-                values = dict(re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line))
-                current["items"].append((words[0], nets[:-1], nets[-1], values))
-    return params, subckts
+def read_table():
+    table = {}
+    with open(SIZES) as handle:
+        for line in handle:
+            if line.lower().startswith(".param"):
+                for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line):
+                    table[key] = float(eval(value.strip("{}"), {"__builtins__": {}}, dict(table)))
+    return table
 
 
-def evaluate(text, scope):
-    text = text.strip("{}")
-    return float(eval(text, {"__builtins__": {}}, dict(scope)))
+# cell topology: name, drain gate source bulk, model, L, finger width, count
+
+OTA_PORTS = "inp inn outp outn cmfb"
+OTA = [
+    ("xm1", "dn inp tm vss", NLVT, 0.25, "wf_pair", "nf_pair*k"),
+    ("xm2", "dp inn tn vss", NLVT, 0.25, "wf_pair", "nf_pair*k"),
+    ("xt1", "tm nbias vss vss", NFET, 0.5, "wf_tail", "nf_tail*k"),
+    ("xt2", "tn nbias vss vss", NFET, 0.5, "wf_tail", "nf_tail*k"),
+    ("xk1", "tm inp tn vss", NLVT, 0.25, "wf_degen", "nf_degen*k"),
+    ("xk2", "tn inn tm vss", NLVT, 0.25, "wf_degen", "nf_degen*k"),
+    ("xc1", "outn ncas dn vss", NLVT, 0.25, "wf_ncas", "nf_ncas*k"),
+    ("xc2", "outp ncas dp vss", NLVT, 0.25, "wf_ncas", "nf_ncas*k"),
+    ("xb1", "bp pbias vdd vdd", PLVT, 1.0, "wf_bleed", "nf_bleed*k"),
+    ("xb2", "bn pbias vdd vdd", PLVT, 1.0, "wf_bleed", "nf_bleed*k"),
+    ("xbq1", "dp pcas bp vdd", PLVT, 0.35, "wf_bcas", "nf_bcas*k"),
+    ("xbq2", "dn pcas bn vdd", PLVT, 0.35, "wf_bcas", "nf_bcas*k"),
+    ("xl1", "lp pbias vdd vdd", PLVT, 1.0, "wf_fixed", "nf_fixed*k"),
+    ("xl2", "ln pbias vdd vdd", PLVT, 1.0, "wf_fixed", "nf_fixed*k"),
+    ("xl3", "lp cmfb vdd vdd", PLVT, 0.5, "wf_ctrl", "nf_ctrl*k"),
+    ("xl4", "ln cmfb vdd vdd", PLVT, 0.5, "wf_ctrl", "nf_ctrl*k"),
+    ("xq1", "outp pcas lp vdd", PLVT, 0.6, "wf_pcas", "nf_pcas*k"),
+    ("xq2", "outn pcas ln vdd", PLVT, 0.6, "wf_pcas", "nf_pcas*k"),
+]
+
+CMFB_PORTS = "outp outn vcm cmfb"
+CMFB = [
+    ("xa1", "sense outp sa vss", NLVT, 0.5, "wf_cmpair", "n"),
+    ("xa2", "cmfb vcm sa vss", NLVT, 0.5, "wf_cmpair", "n"),
+    ("xb1", "sense outn sb vss", NLVT, 0.5, "wf_cmpair", "n"),
+    ("xb2", "cmfb vcm sb vss", NLVT, 0.5, "wf_cmpair", "n"),
+    ("xta", "sa nbias vss vss", NFET, 0.5, "wf_tail", "nf_cmtail*n"),
+    ("xtb", "sb nbias vss vss", NFET, 0.5, "wf_tail", "nf_cmtail*n"),
+    ("xds", "sense sense vdd vdd", PLVT, 0.5, "wf_cmdiode", "nf_cmdiode*n"),
+    ("xdc", "cmfb cmfb vdd vdd", PLVT, 0.5, "wf_cmdiode", "nf_cmdiode*n"),
+]
+
+BANK_PORTS = "p n"
+BANK = []
+for bit in range(4):
+    BANK += [
+        ("xv%dp" % bit, "sd%d p sd%d vss" % (bit, bit), NFET, 1.0, "wf_var", "nv*%d" % 2 ** bit),
+        ("xv%dn" % bit, "sd%d n sd%d vss" % (bit, bit), NFET, 1.0, "wf_var", "nv*%d" % 2 ** bit),
+        ("xd%dn" % bit, "sd%d code%d vss vss" % (bit, bit), NFET, 0.15, "wf_drvn", "%d" % 2 ** bit),
+        ("xd%dp" % bit, "sd%d code%d vdd vdd" % (bit, bit), PFET, 0.15, "wf_drvp", "%d" % 2 ** bit),
+    ]
+
+# cell: its scale parameter, ports and devices
+CELLS = {"ota": ("k", OTA_PORTS, OTA), "cmfb": ("n", CMFB_PORTS, CMFB), "bank": ("nv", BANK_PORTS, BANK)}
+
+# instance, cell, nets on its ports, scale (k, n or nv)
+BIQUAD = [
+    ("xv2i", "ota", "inp inn ap an cmfba", 1),
+    ("xfb", "ota", "outn outp ap an cmfba", 1),
+    ("xq", "ota", "an ap ap an cmfba", "kq3"),
+    ("xcma", "cmfb", "ap an vcm drivea", "ncm3"),
+    ("xba", "bank", "ap an", "nv_bq3a"),
+    ("xfw", "ota", "ap an outp outn cmfbb", 1),
+    ("xcmb", "cmfb", "outp outn vcm driveb", 1),
+    ("xbb", "bank", "outp outn", "nv_bq3b"),
+]
+PORTS = ("inp inn outp outn code0 code1 code2 code3 vcm nbias pbias ncas pcas "
+         "cmfba drivea cmfbb driveb vdd vss").split()
+GLOBAL = {"vdd", "vss", "nbias", "pbias", "ncas", "pcas", "vcm", "code0", "code1", "code2", "code3"}
 
 
-def flatten(params, subckts):
-    """Devices of the top cell, named inst.dev, with nets on the top level."""
-    devices = {}
-    top = subckts[TOP]
-    for inst, nets, ref, values in top["items"]:
-        if inst.lower().startswith("c"):
-            raise SystemExit("layout: ideal capacitor %s left in %s" % (inst, TOP))
-        sub = subckts[ref]
-        scope = dict(params)
-        scope.update({k: evaluate(v, params) for k, v in sub["defaults"].items()})
-        scope.update({k: evaluate(v, params) for k, v in values.items()})
-        mapping = dict(zip(sub["ports"], nets))
-        for name, pins, model, sizes in sub["items"]:
-            if not model.startswith("sky130_fd_pr__"):
-                continue
-            terminal = [mapping.get(pin, "%s_%s" % (inst, pin)) for pin in pins]
-            devices["%s.%s" % (inst, name)] = {
-                "model": model,
-                "d": terminal[0], "g": terminal[1], "s": terminal[2], "b": terminal[3],
-                "w": evaluate(sizes["w"], scope), "l": evaluate(sizes["l"], scope),
+def whole(value, what):
+    if abs(value - round(value)) > 1e-6 or round(value) < 1:
+        raise SystemExit("layout: %s is %g, not a whole number of fingers" % (what, value))
+    return int(round(value))
+
+
+def flatten(table):
+    """Every device of the biquad as one finger width, length and count, and each instance's nets."""
+    devices, nets = {}, {}
+    for inst, cell, ports, scale in BIQUAD:
+        parameter, names, items = CELLS[cell]
+        scope = dict(table, **{parameter: table[scale] if isinstance(scale, str) else scale})
+        mapping = dict(zip(names.split(), ports.split()))
+        local = nets.setdefault(inst, {"": ""})
+        for name, pins, model, length, finger, count in items:
+            for pin in pins.split():
+                local[pin] = mapping.get(pin, pin if pin in GLOBAL else "%s_%s" % (inst, pin))
+            terminal = [local[pin] for pin in pins.split()]
+            width = table[finger]
+            if abs(snap(width) - width) > 1e-9:
+                raise SystemExit("layout: %s = %g is off the %g um grid" % (finger, width, GRID))
+            key = "%s.%s" % (inst, name)
+            copies = eval(count, {"__builtins__": {}}, scope)
+            devices[key] = {
+                "model": model, "d": terminal[0], "g": terminal[1], "s": terminal[2], "b": terminal[3],
+                "w": width, "l": length, "m": whole(copies, key),
             }
-    return devices
+    return devices, nets
 
 
 # shapes on the kit layers
@@ -138,111 +195,109 @@ class Canvas:
         self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
         self.box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
 
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.box("met2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
-        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    def via2(self, x, y, width=TRUNK, height=TRACK):
+        """via2 cuts on a 0.4 um pitch over the crossing of a trunk and a line"""
+        columns = max(1, int((width - 0.4) / 0.4 + 1e-9) + 1)
+        rows = max(1, int((height - 0.4) / 0.4 + 1e-9) + 1)
+        x0 = snap(x - 0.2 * (columns - 1))
+        y0 = snap(y - 0.2 * (rows - 1))
+        for i in range(columns):
+            for j in range(rows):
+                self.square("via2", x0 + 0.4 * i, y0 + 0.4 * j, 0.2)
+        x1, y1 = x0 + 0.4 * (columns - 1), y0 + 0.4 * (rows - 1)
+        self.box("met2", x0 - 0.2, y0 - 0.15, x1 + 0.2, y1 + 0.15)
+        self.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
 
-# fingers
+# strips: one diffusion each, with its gates and the regions between them
 
 def flavour(model):
-    return {
-        "sky130_fd_pr__nfet_01v8": ("n", False),
-        "sky130_fd_pr__nfet_01v8_lvt": ("n", True),
-        "sky130_fd_pr__pfet_01v8": ("p", False),
-        "sky130_fd_pr__pfet_01v8_lvt": ("p", True),
-    }[model]
+    return {NFET: ("n", False), NLVT: ("n", True), PFET: ("p", False), PLVT: ("p", True)}[model]
 
 
-def folded(devices, name, width_max, parts=1, mirror=False):
-    """A device folded into fingers with sources at both ends, or parts of it."""
-    device = devices[name]
-    width = device["w"] / parts
-    fingers = math.ceil(width / width_max - 1e-9)
-    if fingers > 1 and fingers % 2:
-        fingers += 1
-    regions = [device["s"] if i % 2 == 0 else device["d"] for i in range(fingers + 1)]
+def strip(device, gates, regions):
+    return {"model": device["model"], "l": device["l"], "w": device["w"], "gates": gates, "regions": regions}
+
+
+def run(device, count, mirror=False):
+    """count fingers of one device, sources at the ends where the count is even"""
+    regions = [device["s"] if i % 2 == 0 else device["d"] for i in range(count + 1)]
     if mirror:
         regions.reverse()
+    return strip(device, [device["g"]] * count, regions)
+
+
+def split_pair(a, b):
+    """Two devices on their own sources, common centroid in ABBA order.
+
+    Fingers go in units of two around a drain when the count a side is a
+    multiple of four, else one by one, so the order is a palindrome.
+    """
+    count = a["m"]
+    if b["m"] != count or count % 2 or a["w"] != b["w"] or a["l"] != b["l"]:
+        raise SystemExit("layout: pair of %d and %d fingers cannot be common centroid" % (a["m"], b["m"]))
+    unit = 2 if count % 4 == 0 else 1
+    order = "".join(key * unit for key in "ABBA" * (count // (2 * unit)))
+    pick = {"A": a, "B": b}
+
+    # neighbouring fingers of one device share a diffusion
     strips = []
-    for _ in range(parts):
-        strips.append({
-            "model": device["model"], "l": device["l"], "w": snap(width / fingers),
-            "gates": [device["g"]] * fingers, "regions": list(regions),
-        })
+    start = 0
+    while start < len(order):
+        end = start
+        while end < len(order) and order[end] == order[start]:
+            end += 1
+        item = run(pick[order[start]], end - start, mirror=start >= len(order) / 2)
+        strips.append(item)
+        start = end
     return strips
 
 
-def centroid(devices, first, second, units, drain_ends=False):
-    """Two devices on one common source, fingers in ABBA order."""
-    a, b = devices[first], devices[second]
-    if a["s"] != b["s"] or a["l"] != b["l"] or a["w"] != b["w"]:
-        raise SystemExit("layout: %s and %s are no source-coupled pair" % (first, second))
-    order = ("ABBA" * units)[:2 * units]
+def common_source(a, b):
+    """Two devices on one source, one finger each in ABBA order, drains at the ends."""
+    count = a["m"]
+    if b["m"] != count or a["s"] != b["s"] or a["w"] != b["w"] or a["l"] != b["l"]:
+        raise SystemExit("layout: %s and %s share no source" % (a["d"], b["d"]))
+    order = ("ABBA" * count)[:2 * count]
     pick = {"A": a, "B": b}
-    if drain_ends:
-        # one finger a unit, drains at the ends
-        gates, regions = [], [pick[order[0]]["d"]]
-        for i, key in enumerate(order):
-            gates.append(pick[key]["g"])
-            regions.append(a["s"] if i % 2 == 0 else pick[key]["d"])
-        fingers = units
-    else:
-        # two fingers a unit around a shared drain
-        gates, regions = [], [a["s"]]
-        for key in order:
-            gates += [pick[key]["g"]] * 2
-            regions += [pick[key]["d"], a["s"]]
-        fingers = 2 * units
-    strip = {"model": a["model"], "l": a["l"], "w": snap(a["w"] / fingers)}
-    return [dict(strip, gates=gates, regions=regions)]
-
-
-def split_centroid(devices, first, second, units):
-    """Two devices on their own sources, in units of two fingers around a drain, ABBA order."""
-    a, b = devices[first], devices[second]
-    if a["l"] != b["l"] or a["w"] != b["w"] or a["s"] == b["s"]:
-        raise SystemExit("layout: %s and %s are no split-source pair" % (first, second))
-    order = ("ABBA" * units)[:2 * units]
-    pick = {"A": a, "B": b}
-    width = snap(a["w"] / (2 * units))
-
-    # neighbouring units of one device share their source
-    strips = []
+    gates, regions = [], [pick[order[0]]["d"]]
     for i, key in enumerate(order):
-        device = pick[key]
-        if i and order[i - 1] == key:
-            strips[-1]["gates"] += [device["g"]] * 2
-            strips[-1]["regions"] += [device["d"], device["s"]]
-            continue
-        strips.append({"model": device["model"], "l": device["l"], "w": width,
-                       "gates": [device["g"]] * 2, "regions": [device["s"], device["d"], device["s"]]})
-    return strips
+        gates.append(pick[key]["g"])
+        regions.append(a["s"] if i % 2 == 0 else pick[key]["d"])
+    return strip(a, gates, regions)
 
 
-def cross_gated(devices, first, second):
-    """Two triode devices between the same two nodes, halves ABBA around another strip."""
-    a, b = devices[first], devices[second]
-    if a["d"] != b["s"] or a["s"] != b["d"] or a["l"] != b["l"] or a["w"] != b["w"]:
-        raise SystemExit("layout: %s and %s are no cross-gated pair" % (first, second))
-    strip = {"model": a["model"], "l": a["l"], "w": snap(a["w"] / 2),
-             "regions": [a["d"], a["s"], a["d"]]}
-    return [dict(strip, gates=[a["g"], b["g"]]), dict(strip, gates=[b["g"], a["g"]])]
+def cross_gated(a, b):
+    """Two triode devices between the same two nodes, halves ABBA either side of the pair."""
+    count = a["m"]
+    if a["d"] != b["s"] or a["s"] != b["d"] or b["m"] != count or a["w"] != b["w"]:
+        raise SystemExit("layout: %s and %s are no cross-gated pair" % (a["g"], b["g"]))
+    order = ("ABBA" * count)[:2 * count]
+    pick = {"A": a["g"], "B": b["g"]}
+    halves = []
+    for part, first in ((order[:count], a["d"]), (order[count:], a["s"] if count % 2 else a["d"])):
+        second = a["s"] if first == a["d"] else a["d"]
+        regions = [first if i % 2 == 0 else second for i in range(count + 1)]
+        halves.append(strip(a, [pick[key] for key in part], regions))
+    return halves
 
 
-def varactors(devices, bank, bit):
-    """Varactor pair of one bank bit, interdigitated, with a dummy at each end."""
-    p, n = devices["%s.xv%dp" % (bank, bit)], devices["%s.xv%dn" % (bank, bit)]
-    unit = devices["%s.xv0p" % bank]["w"]
-    fingers = max(1, round(p["w"] / unit * 2))
-    order = ("ABBA" * fingers)[:fingers * 2]
-    pick = {"A": p["g"], "B": n["g"]}
-    gates = [None] + [pick[key] for key in order] + [None]
-    return [{
-        "model": p["model"], "l": p["l"], "w": snap(p["w"] / fingers),
-        "gates": gates, "regions": [p["d"]] * (len(gates) + 1),
-    }]
+def varactor_rows(devices, bank, capacity):
+    """Gates of each bit in rows of up to capacity fingers, rows ABBA and BAAB by turns."""
+    rows = []
+    for bit in range(4):
+        p, n = devices["%s.xv%dp" % (bank, bit)], devices["%s.xv%dn" % (bank, bit)]
+        count = math.ceil(2 * p["m"] / capacity)
+        pairs, extra = divmod(p["m"], count)
+        for part in range(count):
+            gates = 2 * (pairs + (part < extra))
+            pattern = "ABBA" if len(rows) % 2 == 0 else "BAAB"
+            order = (pattern * gates)[:gates]
+            pick = {"A": p["g"], "B": n["g"]}
+            net = [None] + [pick[key] for key in order] + [None]
+            rows.append(("bit%d.%d" % (bit, part), p["d"],
+                         strip(p, net, [p["d"]] * (len(net) + 1))))
+    return rows
 
 
 # rows and their channels
@@ -261,13 +316,29 @@ class Row:
         self.width = sum(strip_width(s) for s in strips) + sum(self.gaps)
         self.diff_height = max(s["w"] for s in strips)
         self.kind, self.lvt = flavour(strips[0]["model"])
-        self.height = (TAP_BAND + TRACK_PITCH * len(gate_tracks) + 0.4 + HEAD_HEIGHT + HEAD_GAP
-                       + self.diff_height + 0.6 + TRACK_PITCH * len(region_tracks))
+        self.height = (TAP_BAND + self.span(gate_tracks) + 0.4 + HEAD_HEIGHT + HEAD_GAP
+                       + self.diff_height + 0.6 + self.span(region_tracks))
+
+    def width_of(self, spec):
+        return NODE_TRACK if set(track_nets(spec)) & NODES else TRACK
+
+    def span(self, specs):
+        return sum(self.width_of(spec) + TRACK_SPACE for spec in specs)
+
+    def centres(self, specs, base):
+        """Track centres from base up, each track's own width apart."""
+        found, edge = {}, base
+        for spec in specs:
+            width = self.width_of(spec)
+            for net in track_nets(spec):
+                found[net] = (edge + TRACK_SPACE / 2 + width / 2, width)
+            edge += width + TRACK_SPACE
+        return found
 
 
-def strip_width(strip):
-    gates = len(strip["gates"])
-    return 2 * END_REGION + gates * strip["l"] + (gates - 1) * INNER_REGION
+def strip_width(item):
+    gates = len(item["gates"])
+    return 2 * END_REGION + gates * item["l"] + (gates - 1) * INNER_REGION
 
 
 def track_nets(spec):
@@ -277,21 +348,15 @@ def track_nets(spec):
 def draw_row(canvas, row, x_center, y0, tracks):
     """Draw a row above its tap band and connect it to its tracks."""
     y0 += TAP_BAND
-    gate_y = {}
-    for i, spec in enumerate(row.gate_tracks):
-        for net in track_nets(spec):
-            gate_y[net] = y0 + 0.4 + TRACK_PITCH * i
-    head_bottom = y0 + TRACK_PITCH * len(row.gate_tracks) + 0.4
+    gate_y = row.centres(row.gate_tracks, y0 + 0.15)
+    head_bottom = y0 + row.span(row.gate_tracks) + 0.4
     yb = head_bottom + HEAD_HEIGHT + HEAD_GAP
     yt = yb + row.diff_height
-    region_y = {}
-    for i, spec in enumerate(row.region_tracks):
-        for net in track_nets(spec):
-            region_y[net] = yt + 0.6 + 0.4 + TRACK_PITCH * i
+    region_y = row.centres(row.region_tracks, yt + 0.6 + 0.15)
 
     x = snap(x_center - row.width / 2)
-    for strip, gap in zip(row.strips, row.gaps + [0.0]):
-        x = draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, row.strap, row.reach)
+    for item, gap in zip(row.strips, row.gaps + [0.0]):
+        x = draw_strip(canvas, item, x, yb, head_bottom, gate_y, region_y, tracks, row)
         x += gap
 
     # cover the whole row with its implant and threshold adjust
@@ -302,27 +367,27 @@ def draw_row(canvas, row, x_center, y0, tracks):
         canvas.box("lvtn", x0 - 0.2, yb - 0.2, x1 + 0.2, yt + 0.2)
 
 
-def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, strap, reach):
-    length, width = strip["l"], strip["w"]
+def draw_strip(canvas, item, x, yb, head_bottom, gate_y, region_y, tracks, row):
+    length, width = item["l"], item["w"]
     yt = yb + width
-    x_end = x + strip_width(strip)
+    x_end = x + strip_width(item)
     canvas.box("diff", x, yb, x_end, yt)
 
     # place the regions and gates along the strip
     regions, gates = [], []
     cursor = x
-    for i, net in enumerate(strip["regions"]):
-        span = END_REGION if i in (0, len(strip["regions"]) - 1) else INNER_REGION
+    for i, net in enumerate(item["regions"]):
+        span = END_REGION if i in (0, len(item["regions"]) - 1) else INNER_REGION
         if i == 0:
             centre = cursor + span - GATE_SPACE - CONTACT / 2
-        elif i == len(strip["regions"]) - 1:
+        elif i == len(item["regions"]) - 1:
             centre = cursor + GATE_SPACE + CONTACT / 2
         else:
             centre = cursor + span / 2
         regions.append((centre, net))
         cursor += span
-        if i < len(strip["gates"]):
-            gates.append((cursor + length / 2, strip["gates"][i]))
+        if i < len(item["gates"]):
+            gates.append((cursor + length / 2, item["gates"][i]))
             cursor += length
 
     # contact each region and strap it up to its track
@@ -338,16 +403,16 @@ def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, stra
         # Strap only the upper part in metal where the row allows it. li carries
         # the rest of the finger's current, which keeps drain and source metal
         # from running side by side over the whole finger.
-        mcon_low = li_low if reach is None else max(li_low, li_high - reach)
+        mcon_low = li_low if row.reach is None else max(li_low, li_high - row.reach)
         mcons = max(1, int((li_high - mcon_low - CONTACT) / 0.36 + 1e-9) + 1)
         mcon_first = snap((mcon_low + li_high) / 2 - 0.18 * (mcons - 1))
         for k in range(mcons):
             canvas.square("mcon", centre, mcon_first + 0.36 * k, CONTACT)
-        track = region_y[net]
+        track, track_width = region_y[net]
         canvas.box("met1", centre - STRIPE / 2, mcon_first - 0.145, centre + STRIPE / 2, track + 0.16)
         canvas.via1(centre, track)
-        tracks.connect(track, net, centre)
-    if strap:
+        tracks.connect(track, net, centre, track_width)
+    if row.strap:
         canvas.box("met1", regions[0][0] - STRIPE / 2, yt + 0.25, regions[-1][0] + STRIPE / 2, yt + 0.55)
 
     # draw the gates with their heads, and tie each dummy to its outer region in li
@@ -365,10 +430,10 @@ def draw_strip(canvas, strip, x, yb, head_bottom, gate_y, region_y, tracks, stra
             canvas.box("li", outer - 0.085, head_bottom, outer + 0.085, yb + width / 2)
             continue
         canvas.square("mcon", centre, contact_y, CONTACT)
-        track = gate_y[net]
+        track, track_width = gate_y[net]
         canvas.box("met1", centre - STRIPE / 2, track - 0.16, centre + STRIPE / 2, contact_y + 0.145)
         canvas.via1(centre, track)
-        tracks.connect(track, net, centre)
+        tracks.connect(track, net, centre, track_width)
     if len({net for _, net in gates}) == 1 and len(gates) > 1:
         canvas.box("poly", gates[0][0] - head / 2, head_bottom, gates[-1][0] + head / 2, head_top)
     canvas.box("npc", gates[0][0] - head / 2 - 0.1, head_bottom - 0.1,
@@ -392,7 +457,8 @@ class Tracks:
         self.widths[key] = max(self.widths.get(key, width), width)
 
     def heights(self, net):
-        return [y for (scope, y, name) in self.points if scope == self.scope and name == net]
+        return [(y, self.widths[(scope, y, name)]) for (scope, y, name) in self.points
+                if scope == self.scope and name == net]
 
     def draw(self, canvas):
         spans = {}
@@ -420,7 +486,7 @@ class Slice:
         self.above = above
         self.trunks = trunks
         rows = below + above
-        trunk_span = max(abs(x) for _, x, _ in trunks) + TRUNK
+        trunk_span = max(abs(x) + width / 2 for _, x, _, width in trunks) + TRUNK
         self.width = snap(max([r.width for r in rows] + [2 * trunk_span]) + 2 * (RING_MARGIN + RING))
         self.height_below = sum(r.height for r in below) + 2 * (RING_MARGIN + RING)
         self.height_above = sum(r.height for r in above) + 2 * (RING_MARGIN + RING)
@@ -453,18 +519,19 @@ def ring(canvas, x0, y0, x1, y1, kind):
 
 
 def tap_band(canvas, x0, x1, y, kind):
-    """Tap strip under a row, joined to the ring at both ends."""
+    """Tap strip under a row, joined to both sides of the ring in tap, li and met1."""
     low, high = y + 0.2, y + 0.61
     canvas.box("psdm" if kind == "p" else "nsdm", x0, low - 0.125, x1, high + 0.125)
-    canvas.box("tap", x0, low, x1, high)
-    canvas.box("li", x0, low, x1, high)
+    for layer in ("tap", "li", "met1"):
+        canvas.box(layer, x0, low, x1, high)
     count = int((x1 - x0 - 2 * RING) / 0.51)
     start = snap((x0 + x1) / 2 - 0.255 * (count - 1))
     for k in range(count):
         canvas.square("licon", start + 0.51 * k, (low + high) / 2, CONTACT)
+        canvas.square("mcon", start + 0.51 * k, (low + high) / 2, CONTACT)
 
 
-def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
+def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus):
     centre = snap(x0 + block.width / 2)
     x1 = x0 + block.width
 
@@ -493,91 +560,141 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus_y):
 
     # join the rows, the rings and the bus with met3 trunks
     rings = {"vss": ring_top - RING / 2, "vdd": ring_low + RING / 2}
-    for net, offset, rows in block.trunks:
-        if not rows:
-            continue
+    for net, offset, rows, width in block.trunks:
         x = snap(centre + offset)
-        ys = [y for y in tracks.heights(net) if any(spans[r][0] < y < spans[r][1] for r in rows if r in spans)]
-        for y in ys:
+        joints = [(y, height) for y, height in tracks.heights(net)
+                  if any(spans[r][0] < y < spans[r][1] for r in rows if r in spans)]
+        for y, _ in joints:
             tracks.connect(y, net, x)
-        if net in bus_y and "bus" in rows:
-            ys.append(bus_y[net])
-            tracks.connect(bus_y[net], net, x, scope=None)
+        if net in bus and "bus" in rows:
+            joints.append(bus[net])
+            tracks.connect(bus[net][0], net, x, bus[net][1], scope=None)
         if net in rings and "ring" in rows:
             canvas.via1(x, rings[net])
-            ys.append(rings[net])
-        if len(ys) < 2:
+            joints.append((rings[net], TRACK))
+        if len(joints) < 2:
             raise SystemExit("layout: trunk %s in %s joins nothing" % (net, block.name))
-        canvas.box("met3", x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
-        for y in ys:
-            canvas.via2(x, y)
+        ys = [y for y, _ in joints]
+        canvas.box("met3", x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
+        for y, height in joints:
+            canvas.via2(x, y, width, height)
     return ring_bottom, ring_high
 
 
-def mirrored(pairs, start=0.6):
+def trunk_width(net):
+    return NODE_TRUNK if net in NODES else TRUNK
+
+
+def mirrored(pairs, start=0.4):
+    """Trunk pairs from the axis outwards, the first net of each on the left."""
     trunks = []
-    for i, (left, right, rows) in enumerate(pairs):
-        offset = start + TRUNK_PITCH * i
-        trunks += [(left, -offset, rows), (right, offset, rows)]
+    edge = start
+    for left, right, rows in pairs:
+        width = max(trunk_width(left), trunk_width(right))
+        offset = edge + width / 2
+        trunks += [(left, -offset, rows, width), (right, offset, rows, width)]
+        edge += width + TRUNK_GAP
     return trunks
+
+
+def side_tracks(pairs):
+    """Track specs for nets that pair up across the axis, each once."""
+    specs = []
+    for left, right in pairs:
+        spec = left if left == right else "%s|%s" % (left, right)
+        if spec not in specs:
+            specs.append(spec)
+    return specs
+
+
+def run_width(device, count):
+    return 2 * END_REGION + count * device["l"] + (count - 1) * INNER_REGION
+
+
+def fill(items, limit):
+    """Split (device, count) items, in order, into rows up to limit um, splitting at even counts."""
+    packed, used = [[]], 0.0
+    for device, count in items:
+        while count:
+            gap = STRIP_GAP if packed[-1] else 0.0
+            fit = count
+            while fit and used + gap + run_width(device, fit) > limit:
+                fit -= 1
+            if fit < count:
+                fit -= fit % 2
+            if not fit:
+                packed.append([])
+                used = 0.0
+                continue
+            packed[-1].append((device, fit))
+            used += gap + run_width(device, fit)
+            count -= fit
+    return packed
+
+
+def pack(items, room):
+    """The fewest rows of about equal width, none wider than room."""
+    total = sum(run_width(device, count) + STRIP_GAP for device, count in items)
+    for rows in range(max(1, math.ceil(total / room)), 50):
+        limit = total / rows
+        while limit <= room:
+            packed = fill(items, limit)
+            if len(packed) <= rows:
+                return packed
+            limit += 0.1
+    raise SystemExit("layout: loads do not fit rows of %.1f um" % room)
 
 
 # cells of the biquad
 
-def ota(devices, inst):
+def ota(devices, inst, nets):
     def d(name):
         return devices["%s.%s" % (inst, name)]
 
-    def dev(name):
-        return "%s.%s" % (inst, name)
-
-    nets = {
-        "dn": d("xm1")["d"], "dp": d("xm2")["d"], "tm": d("xm1")["s"], "tn": d("xm2")["s"],
-        "inp": d("xm1")["g"], "inn": d("xm2")["g"], "outn": d("xc1")["d"], "outp": d("xc2")["d"],
-        "lp": d("xl1")["d"], "ln": d("xl2")["d"], "bp": d("xb1")["d"], "bn": d("xb2")["d"],
-        "cmfb": d("xl3")["g"], "": "",
-        "nbias": "nbias", "pbias": "pbias", "ncas": "ncas", "pcas": "pcas", "vdd": "vdd", "vss": "vss",
-    }
+    net = nets
 
     def tracks(*specs):
-        return ["|".join(nets[part] for part in spec.split("|")) for spec in specs]
+        return ["|".join(net[part] for part in spec.split("|")) for spec in specs]
 
-    # degeneration halves either side of the input pair, both in common centroid
-    units = max(1, math.ceil(d("xm1")["w"] / 8.0))
-    degeneration = cross_gated(devices, dev("xk1"), dev("xk2"))
-    pair = split_centroid(devices, dev("xm1"), dev("xm2"), units)
+    # degeneration halves either side of the input pair, which is common centroid
+    degeneration = cross_gated(d("xk1"), d("xk2"))
+    pair = split_pair(d("xm1"), d("xm2"))
     rows_below = [
-        Row("tail", folded(devices, dev("xt1"), 6.0) + folded(devices, dev("xt2"), 6.0, mirror=True),
+        Row("tail", [run(d("xt1"), d("xt1")["m"]), run(d("xt2"), d("xt2")["m"], mirror=True)],
             tracks("nbias"), tracks("vss", "tm|tn"), reach=1.2),
         Row("pair", degeneration[:1] + pair + degeneration[1:], tracks("inp", "", "inn"),
             tracks("tm", "tn", "dn", "", "dp")),
-        Row("cascode", folded(devices, dev("xc1"), 6.0) + folded(devices, dev("xc2"), 6.0, mirror=True),
+        Row("cascode", [run(d("xc1"), d("xc1")["m"]), run(d("xc2"), d("xc2")["m"], mirror=True)],
             tracks("ncas"), tracks("dn|dp", "outn|outp"), reach=1.2),
     ]
 
-    # Fold the fixed loads into two rows, which keeps the block, and so the
-    # bus that nodes A and B run along, short.
-    fixed_left = folded(devices, dev("xl2"), 6.0, parts=2)
-    fixed_right = folded(devices, dev("xl1"), 6.0, parts=2, mirror=True)
-
     # bleed cascodes outside the output cascodes, to keep the output tracks short
-    rows_above = [
-        Row("pcascode", folded(devices, dev("xbq2"), 6.0) + folded(devices, dev("xq2"), 6.0)
-            + folded(devices, dev("xq1"), 6.0, mirror=True) + folded(devices, dev("xbq1"), 6.0, mirror=True),
-            tracks("pcas"), tracks("outn|outp", "ln|lp", "dn|dp", "bn|bp"), reach=1.2),
-        Row("load", fixed_left[:1] + folded(devices, dev("xl4"), 6.0)
-            + folded(devices, dev("xl3"), 6.0, mirror=True) + fixed_right[:1],
-            tracks("pbias", "cmfb"), tracks("vdd", "ln|lp"), reach=1.2),
-        Row("fixed", fixed_left[1:] + fixed_right[1:], tracks("pbias"), tracks("vdd", "ln|lp"), reach=1.2),
-        Row("bleed", folded(devices, dev("xb2"), 6.0) + folded(devices, dev("xb1"), 6.0, mirror=True),
-            tracks("pbias"), tracks("vdd", "bn|bp"), reach=1.2),
-    ]
+    cascodes = [run(d("xbq2"), d("xbq2")["m"]), run(d("xq2"), d("xq2")["m"]),
+                run(d("xq1"), d("xq1")["m"], mirror=True), run(d("xbq1"), d("xbq1")["m"], mirror=True)]
+    rows_above = [Row("pcascode", cascodes, tracks("pcas"),
+                      tracks("outn|outp", "ln|lp", "dn|dp", "bn|bp"), reach=1.2)]
 
-    # single nets nearest the axis, so the two sides of a pair lie far apart
+    # Fold the loads and bleeds into as many rows as the widest row above
+    # needs, so the block, and the bus of nodes A and B along it, stays short.
+    room = (max(row.width for row in rows_below + rows_above) - STRIP_GAP) / 2
+    right = [(d("xl3"), d("xl3")["m"]), (d("xl1"), d("xl1")["m"]), (d("xb1"), d("xb1")["m"])]
+    twin = {id(d("xl3")): d("xl4"), id(d("xl1")): d("xl2"), id(d("xb1")): d("xb2")}
+    for i, part in enumerate(pack(right, room)):
+        left = [run(twin[id(device)], count) for device, count in reversed(part)]
+        pairs = [(twin[id(device)], device) for device, _ in part]
+        gates = side_tracks((a["g"], b["g"]) for a, b in pairs)
+        regions = side_tracks([("vdd", "vdd")] + [(a["d"], b["d"]) for a, b in pairs])
+        rows_above.append(Row("load%d" % i, left + [run(device, count, mirror=True) for device, count in part],
+                              gates, regions, reach=1.2))
+    loads = tuple(row.name for row in rows_above[1:])
+
+    # Single nets lie nearest the axis, so the two sides of a pair lie far
+    # apart. The input tracks span the whole pair row, so each is also tapped
+    # from the far side, which halves its run.
     crossed = nets["inp"] == nets["outn"] and nets["inn"] == nets["outp"]
     outputs = ("cascode", "pcascode", "bus") + (("pair",) if crossed else ())
     inputs = () if crossed else ("pair", "bus")
-    trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in [
+    pairs = [
         ("tm", "tn", ("tail", "pair")),
         ("vss", "vss", ("tail", "ring", "bus")),
         ("nbias", "nbias", ("tail", "bus")),
@@ -585,43 +702,37 @@ def ota(devices, inst):
         ("outn", "outp", outputs),
         ("dn", "dp", ("pair", "cascode", "pcascode")),
         ("pcas", "pcas", ("pcascode", "bus")),
+        ("inn", "inp", ("pair", "bus")),
         ("inp", "inn", inputs),
-        ("pbias", "pbias", ("load", "fixed", "bleed", "bus")),
-        ("ln", "lp", ("pcascode", "load", "fixed")),
-        ("bn", "bp", ("pcascode", "bleed")),
-        ("cmfb", "cmfb", ("load", "bus")),
-        ("vdd", "vdd", ("load", "fixed", "bleed", "ring", "bus"))]])
+        ("pbias", "pbias", loads + ("bus",)),
+        ("ln", "lp", ("pcascode",) + loads),
+        ("bn", "bp", ("pcascode",) + loads),
+        ("cmfb", "cmfb", loads + ("bus",)),
+        ("vdd", "vdd", loads + ("ring", "bus"))]
+    trunks = mirrored([(net[a], net[b], rows) for a, b, rows in pairs if rows])
     return Slice(inst, rows_below, rows_above, trunks)
 
 
-def cmfb(devices, inst):
+def cmfb(devices, inst, nets):
     def d(name):
         return devices["%s.%s" % (inst, name)]
 
-    def dev(name):
-        return "%s.%s" % (inst, name)
-
-    nets = {
-        "outp": d("xa1")["g"], "outn": d("xb1")["g"], "vcm": d("xa2")["g"], "cmfb": d("xa2")["d"],
-        "sense": d("xa1")["d"], "sa": d("xa1")["s"], "sb": d("xb1")["s"], "": "",
-        "nbias": "nbias", "vdd": "vdd", "vss": "vss",
-    }
+    net = nets
 
     def tracks(*specs):
-        return ["|".join(nets[part] for part in spec.split("|")) for spec in specs]
+        return ["|".join(net[part] for part in spec.split("|")) for spec in specs]
 
     rows_below = [
-        Row("tail", folded(devices, dev("xta"), 5.0) + folded(devices, dev("xtb"), 5.0, mirror=True),
+        Row("tail", [run(d("xta"), d("xta")["m"]), run(d("xtb"), d("xtb")["m"], mirror=True)],
             tracks("nbias"), tracks("vss", "sa|sb"), reach=1.2),
-        Row("pair", centroid(devices, dev("xa1"), dev("xa2"), 2, drain_ends=True)
-            + centroid(devices, dev("xb1"), dev("xb2"), 2, drain_ends=True),
+        Row("pair", [common_source(d("xa1"), d("xa2")), common_source(d("xb1"), d("xb2"))],
             tracks("outp|outn", "vcm"), tracks("sa|sb", "sense", "cmfb")),
     ]
     rows_above = [
-        Row("diode", folded(devices, dev("xds"), 5.0) + folded(devices, dev("xdc"), 5.0, mirror=True),
+        Row("diode", [run(d("xds"), d("xds")["m"]), run(d("xdc"), d("xdc")["m"], mirror=True)],
             tracks("sense|cmfb"), tracks("vdd", "sense|cmfb"), reach=1.2),
     ]
-    trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in [
+    trunks = mirrored([(net[a], net[b], rows) for a, b, rows in [
         ("vcm", "vcm", ("pair", "bus")),
         ("nbias", "nbias", ("tail", "bus")),
         ("vss", "vss", ("tail", "ring", "bus")),
@@ -632,71 +743,81 @@ def cmfb(devices, inst):
     return Slice(inst, rows_below, rows_above, trunks)
 
 
-def bank(devices, inst):
+def bank(devices, inst, nets):
     def d(name):
         return devices["%s.%s" % (inst, name)]
 
-    p, n = d("xv0p")["g"], d("xv0n")["g"]
-    bits = [d("xv%dp" % k)["d"] for k in range(4)]
-    codes = [d("xd%dn" % k)["g"] for k in range(4)]
-    rows = []
-    for k in (3, 2, 1, 0):
-        rows.append(Row("bit%d" % k, varactors(devices, inst, k), [p, "", n], [bits[k]], strap=True))
+    p, n = nets["p"], nets["n"]
+    bits = [nets["sd%d" % k] for k in range(4)]
+    codes = [nets["code%d" % k] for k in range(4)]
 
-    # inverters driving sd, between the trunks of the two sides
-    drivers_n, drivers_p = [], []
-    for k in range(4):
-        drivers_n += folded(devices, "%s.xd%dn" % (inst, k), 9.0, mirror=True)
-        drivers_p += folded(devices, "%s.xd%dp" % (inst, k), 9.0, mirror=True)
-    place = [-4.5, -1.5, 1.5, 4.5]
-    gaps = [place[k + 1] - place[k] - strip_width(drivers_n[k]) for k in range(3)]
-    lower = Row("lower", drivers_n, ["|".join(codes)], ["vss", "|".join(bits)], gap=gaps)
-    upper = Row("upper", drivers_p, ["|".join(codes)], ["vdd", "|".join(bits)], gap=gaps)
-    varactor_rows = tuple(r.name for r in rows)
+    # Rows hold the fingers of bit 1, and bit 3, the largest load, lies
+    # nearest the bus.
+    rows = [Row(name, [item], [p, n], [sd], strap=True)
+            for name, sd, item in varactor_rows(devices, inst, 2 * d("xv1p")["m"])]
+    names = {k: tuple(row.name for row in rows if row.name.startswith("bit%d." % k)) for k in range(4)}
+
+    # drivers of each bit under its sd and code trunks, near the axis
+    lower = [run(d("xd%dn" % k), d("xd%dn" % k)["m"], mirror=True) for k in range(4)]
+    upper = [run(d("xd%dp" % k), d("xd%dp" % k)["m"], mirror=True) for k in range(4)]
+    widths = [strip_width(item) for item in lower]
+    gaps = [max(STRIP_GAP, 2.0 - (widths[k] + widths[k + 1]) / 2) for k in range(3)]
+    lower = Row("lower", lower, ["|".join(codes)], ["vss", "|".join(bits)], gap=gaps)
+    upper = Row("upper", upper, ["|".join(codes)], ["vdd", "|".join(bits)], gap=gaps)
+    place = [-lower.width / 2 + widths[0] / 2]
+    for k in range(3):
+        place.append(place[-1] + (widths[k] + widths[k + 1]) / 2 + gaps[k])
+
     trunks = []
     for k in range(4):
-        trunks += [(bits[k], place[k] - 0.6, ("bit%d" % k, "lower", "upper")),
-                   (codes[k], place[k] + 0.6, ("lower", "upper", "bus"))]
-    trunks += [(p, -6.3, varactor_rows + ("bus",)), (n, 6.3, varactor_rows + ("bus",))]
-    edge = max(r.width for r in rows) / 2 - 1.0
-    trunks += [("vss", -edge, ("lower", "ring", "bus")), ("vss", edge, ("lower", "ring", "bus")),
-               ("vdd", -edge + TRUNK_PITCH, ("upper", "ring", "bus")),
-               ("vdd", edge - TRUNK_PITCH, ("upper", "ring", "bus"))]
-    return Slice(inst, rows + [lower], [upper], trunks)
+        trunks += [(bits[k], place[k] - 0.45, names[k] + ("lower", "upper"), TRUNK),
+                   (codes[k], place[k] + 0.45, ("lower", "upper", "bus"), TRUNK)]
+
+    # two trunks a side over the varactors, p and n mirrored
+    varactors = tuple(row.name for row in rows) + ("bus",)
+    width = max(row.width for row in rows)
+    quarter = snap(width / 4)
+    step = (NODE_TRUNK + TRUNK_GAP) / 2
+    for x in (quarter - step, -quarter - step):
+        trunks += [(p, x, varactors, NODE_TRUNK), (n, -x, varactors, NODE_TRUNK)]
+    edge = width / 2 - 1.0
+    trunks += [("vss", -edge, ("lower", "ring", "bus"), TRUNK), ("vss", edge, ("lower", "ring", "bus"), TRUNK),
+               ("vdd", -edge + 0.9, ("upper", "ring", "bus"), TRUNK),
+               ("vdd", edge - 0.9, ("upper", "ring", "bus"), TRUNK)]
+    return Slice(inst, [lower] + rows, [upper], trunks)
 
 
 # top cell
 
-# Quiet lines sit between the two sides of every differential pair, to keep
-# the pair's coupling, which counts twice for the differential signal, low.
-# Two of them part node A from node B, because a single one still let an
-# couple to outp alone.
-BUS = ["vss", "code0", "code1", "inp", "code2", "inn", "code3", "ap", "nbias", "an", "ncas",
-       "pbias", "outp", "pcas", "outn", "vcm", "cmfba", "cmfbb", "vdd"]
-MATCHED = ["ap", "an", "outp", "outn"]
-ORDER = ["xba", "xcma", "xq", "xv2i", "xfb", "xfw", "xcmb", "xbb"]
+# Quiet lines sit between the two sides of every differential pair, and the
+# order mirrors about vcm, so each line couples alike to the two sides of a
+# pair. The CMFB line of each node faces its own drive line, which the
+# filter joins to it.
+BUS = ["vss", "code0", "cmfbb", "code1", "cmfba", "inp", "ncas", "outp", "nbias", "ap", "vcm",
+       "an", "pbias", "outn", "pcas", "inn", "drivea", "code2", "driveb", "code3", "vdd"]
+MATCHED = [("ap", "an"), ("outp", "outn")]
+ORDER = ["xcma", "xv2i", "xba", "xq", "xfw", "xfb", "xbb", "xcmb"]
 
 
 def main():
-    params, subckts = read_netlists()
-    devices = flatten(params, subckts)
-    print("layout: %d devices read from the cell netlists" % len(devices))
+    table = read_table()
+    devices, nets = flatten(table)
+    fingers = sum(device["m"] for device in devices.values())
+    print("layout: %d devices, %d fingers from the finger table" % (len(devices), fingers))
 
-    blocks = []
-    for inst in ORDER:
-        ref = next(item[2] for item in subckts[TOP]["items"] if item[0] == inst)
-        builder = {"ambgmc_ota": ota, "ambgmc_cmfb": cmfb, "ambgmc_bank": bank}[ref]
-        blocks.append(builder(devices, inst))
+    builders = {"ota": ota, "cmfb": cmfb, "bank": bank}
+    cells = {inst: cell for inst, cell, _, _ in BIQUAD}
+    blocks = [builders[cells[inst]](devices, inst, nets[inst]) for inst in ORDER]
 
     canvas = Canvas()
     tracks = Tracks()
 
     # stack the bus lines between the n-channel and p-channel halves
-    bus_y, y = {}, 0.0
+    bus, y = {}, 0.0
     for net in BUS:
-        width = POWER_TRACK if net in ("vdd", "vss") else TRACK
-        y += width / 2 + 0.7
-        bus_y[net] = y
+        width = NODE_LINE if net in NODES else POWER_TRACK if net in ("vdd", "vss") else TRACK
+        y += width / 2 + BUS_SPACE
+        bus[net] = (y, width)
         y += width / 2
     bus_high = y + 1.0
     bus_low = -1.0
@@ -706,34 +827,32 @@ def main():
     bottom, top = 0.0, 0.0
     for block in blocks:
         tracks.scope = block.name
-        low, high = draw_slice(canvas, block, x, bus_low, bus_high, tracks, bus_y)
+        low, high = draw_slice(canvas, block, x, bus_low, bus_high, tracks, bus)
         bottom, top = min(bottom, low), max(top, high)
         print("layout: %s drawn, %.1f um wide" % (block.name, block.width))
         x += block.width + SLICE_GAP
     right = x - SLICE_GAP
 
-    # Both node pairs run the same length of bus, so the fixed wiring load
-    # of node B follows that of node A as closely as the placement allows.
-    ends = [x for net in MATCHED for x in tracks.points[(None, round(bus_y[net], 4), net)]]
-    for net in MATCHED:
-        tracks.connect(bus_y[net], net, min(ends), scope=None)
-        tracks.connect(bus_y[net], net, max(ends), scope=None)
-
-    for net, y in bus_y.items():
-        if net in ("vdd", "vss"):
-            tracks.widths[(None, round(y, 4), net)] = POWER_TRACK
+    # run both lines of a node over the same length, so the two sides load alike
+    for pair in MATCHED:
+        points = [tracks.points[(None, round(bus[net][0], 4), net)] for net in pair]
+        ends = (min(min(xs) for xs in points), max(max(xs) for xs in points))
+        for net in pair:
+            for x in ends:
+                tracks.connect(bus[net][0], net, x, bus[net][1], scope=None)
+        print("layout: node %s runs %.1f um of bus" % ("/".join(pair), ends[1] - ends[0]))
     tracks.draw(canvas)
 
     # cover every p-channel half with one n-well
     canvas.box("nwell", -0.4, bus_high - 0.4, right + 0.4, top + 0.4)
     canvas.box("boundary", -1.0, bottom - 1.0, right + 1.0, top + 1.0)
 
-    # label every port of the subcircuit on its bus line
-    for net in subckts[TOP]["ports"]:
-        if net not in bus_y:
+    # label every port on its bus line
+    for net in PORTS:
+        if net not in bus:
             raise SystemExit("layout: port %s has no line on the bus" % net)
-        xs = tracks.points[(None, round(bus_y[net], 4), net)]
-        canvas.label(net, min(xs), bus_y[net])
+        xs = tracks.points[(None, round(bus[net][0], 4), net)]
+        canvas.label(net, min(xs), bus[net][0])
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     canvas.layout.write(OUT)

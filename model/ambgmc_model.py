@@ -374,7 +374,7 @@ def blocks_deck(header, netlist, sizes, nodesets):
             f"ei{size}p i{size}p vcmx vdiff 0 0.5",
             f"ei{size}n i{size}n vcmx vdiff 0 -0.5",
             f"x{size} i{size}p i{size}n o{size}p o{size}n cmfb{size} nbias pbias ncas pcas vdd 0 ambgmc_ota k={k}",
-            f"xcm{size} h{size}p h{size}n vcm cmfb{size} nbias vdd 0 ambgmc_cmfb n={k}",
+            f"xcm{size} h{size}p h{size}n vcm cmfb{size} nbias pcas vdd 0 ambgmc_cmfb n={k}",
             f"eh{size}p h{size}p vcmx vout 0 0.5",
             f"eh{size}n h{size}n vcmx vout 0 -0.5",
             f"vs{size}p h{size}p o{size}p dc 0",
@@ -423,7 +423,7 @@ ecmp hcmp vcmx vout 0 0.5
 ecmn hcmn vcmx vout 0 -0.5
 vcmp hcmp scmp 0
 vcmn hcmn scmn 0
-xcmt scmp scmn vcm cmfbt nbias vdd 0 ambgmc_cmfb n=1
+xcmt scmp scmn vcm cmfbt nbias pcas vdd 0 ambgmc_cmfb n=1
 
 .control
 set num_threads=1
@@ -473,7 +473,7 @@ def banks_deck(header, netlist, sizes, bank_text, vcm):
             f"e{bank}n h{bank}n vcmx vbank 0 -0.5",
             f"v{bank}p h{bank}p s{bank}p 0",
             f"v{bank}n h{bank}n s{bank}n 0",
-            f"x{bank} s{bank}p s{bank}n code0 code1 code2 code3 vdd 0 ambgmc_bank_devices wunit={{wunit_{bank}}}",
+            f"x{bank} s{bank}p s{bank}n code0 code1 code2 code3 vdd 0 ambgmc_bank_devices nv={{nv_{bank}}}",
         ]
     bank_writes = "\n".join(
         f"  let y{bank} = i(v{bank}p) - i(v{bank}n)\n  set name = \"bank_{bank}_c$code\"\n  wrdata {{$name}}.txt y{bank}"
@@ -579,7 +579,8 @@ def params_text(params, sizes, wires, title):
     scale = read_params(sizes)
     lines = [f"* {title}", ""]
     lines.append(f".param vcm_v={params['vcm']:.6g} ccmfb={params['ccmfb']:.6g}")
-    lines.append(" ".join([".param"] + [f"kq{index}={scale[f'kq{index}']:.6g}" for index in (1, 2, 3)]))
+    lines.append(" ".join([".param"] + [f"kq{index}={scale[f'kq{index}']:.6g}" for index in (1, 2, 3)]
+                          + [f"ncm{index}={scale[f'ncm{index}']:.6g}" for index in (1, 2, 3)]))
     lines.append("")
     for size, cell in params["cells"].items():
         lines.append(f".model ambgmc_gm_{size} ambgmc_ota_model gm={cell['gm']:.6g} c3={cell['c3']:.6g} "

@@ -13,8 +13,8 @@ nv2i1 inp inn a1p a1n vcm ambgmc_gm_unit k=1
 nfb1 b1n b1p a1p a1n vcm ambgmc_gm_unit k=1
 nq1 a1n a1p a1p a1n vcm ambgmc_gm_q1 k={kq1}
 nba1 a1p a1n code0 code1 code2 code3 vdd vss ambgmc_bank_bq1a
-ccma1p a1p vcm {ccmfb*(2+kq1)}
-ccma1n a1n vcm {ccmfb*(2+kq1)}
+ccma1p a1p vcm {ccmfb*ncm1}
+ccma1n a1n vcm {ccmfb*ncm1}
 
 * biquad 1, node B
 nfw1 a1p a1n b1p b1n vcm ambgmc_gm_unit k=1
@@ -27,8 +27,8 @@ nv2i2 b1p b1n a2p a2n vcm ambgmc_gm_unit k=1
 nfb2 b2n b2p a2p a2n vcm ambgmc_gm_unit k=1
 nq2 a2n a2p a2p a2n vcm ambgmc_gm_q2 k={kq2}
 nba2 a2p a2n code0 code1 code2 code3 vdd vss ambgmc_bank_bq2a
-ccma2p a2p vcm {ccmfb*(2+kq2)}
-ccma2n a2n vcm {ccmfb*(2+kq2)}
+ccma2p a2p vcm {ccmfb*ncm2}
+ccma2n a2n vcm {ccmfb*ncm2}
 
 * biquad 2, node B
 nfw2 a2p a2n b2p b2n vcm ambgmc_gm_unit k=1
@@ -41,8 +41,8 @@ nv2i3 b2p b2n a3p a3n vcm ambgmc_gm_unit k=1
 nfb3 b3n b3p a3p a3n vcm ambgmc_gm_unit k=1
 nq3 a3n a3p a3p a3n vcm ambgmc_gm_q3 k={kq3}
 nba3 a3p a3n code0 code1 code2 code3 vdd vss ambgmc_bank_bq3a
-ccma3p a3p vcm {ccmfb*(2+kq3)}
-ccma3n a3n vcm {ccmfb*(2+kq3)}
+ccma3p a3p vcm {ccmfb*ncm3}
+ccma3n a3n vcm {ccmfb*ncm3}
 
 * biquad 3, node B
 nfw3 a3p a3n b3p b3n vcm ambgmc_gm_unit k=1

@@ -1,6 +1,7 @@
 """Loop margins from Tian's injections"""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -312,10 +313,12 @@ def test_unknown_bench_fails(tmp_path):
 
 def test_cmfb_deck_sweeps_every_loop():
     text = (ROOT / "benches" / "cmfb.sp").read_text()
-    loops = [line.split()[2:] for line in text.splitlines() if line.strip().startswith("foreach loop ")]
-    assert loops == [CMFB_LOOPS]
+    codes = [line.split()[2:] for line in text.splitlines() if line.strip().startswith("foreach code ")]
+    assert codes == [["0", "15"]]
+    stems = re.findall(r'set name = "tian_(\w+)_c\$code"', text)
+    assert sorted(f"{stem}_c{code}" for stem in stems for code in codes[0]) == sorted(CMFB_LOOPS)
     for vector in ("tv", "ti"):
-        assert f"wrdata tian_{{$loop}}_{vector}.txt {vector}" in text
+        assert text.count(f"wrdata {{$name}}_{vector}.txt {vector}") == len(stems)
 
 
 def test_gmloop_deck_writes_every_loop():

@@ -372,8 +372,8 @@ def test_ideal_cmfb_and_vcm(ideal_run):
 @pytest.mark.parametrize("bank", am.BANKS)
 def test_ideal_bank(ideal_run, bank):
     _, params = ideal_run
-    wunit = sizes_file_params()[f"wunit_{bank}"]
-    known = [wunit * (BANK_FIXED + BANK_STEP * code) for code in range(16)]
+    fingers = sizes_file_params()[f"nv_{bank}"]
+    known = [fingers * (BANK_FIXED + BANK_STEP * code) for code in range(16)]
     assert len(params["banks"][bank]) == 16
     for code, (value, expected) in enumerate(zip(params["banks"][bank], known)):
         assert value == near(expected), f"code {code}"
