@@ -5,12 +5,12 @@
 * input pair, split tails
 xm1 dn inp tm vss sky130_fd_pr__nfet_01v8_lvt w={wf_pair} l=0.25 m={nf_pair*k} mult={nf_pair*k} ad={0.14*wf_pair} as={0.14*wf_pair} pd={wf_pair+0.28} ps={wf_pair+0.28} ; short, keeps the gate low at ss_hot
 xm2 dp inn tn vss sky130_fd_pr__nfet_01v8_lvt w={wf_pair} l=0.25 m={nf_pair*k} mult={nf_pair*k} ad={0.14*wf_pair} as={0.14*wf_pair} pd={wf_pair+0.28} ps={wf_pair+0.28} ; matches xm1
-xt1 tm nbias vss vss sky130_fd_pr__nfet_01v8 w={wf_tail} l=0.5 m={nf_tail*k} mult={nf_tail*k} ad={0.14*wf_tail} as={0.14*wf_tail} pd={wf_tail+0.28} ps={wf_tail+0.28} ; density set by the Gm loop
+xt1 tm nbias vss vss sky130_fd_pr__nfet_01v8 w={wf_tail} l=0.5 m={nf_tail*k} mult={nf_tail*k} ad={0.14*wf_tail} as={0.14*wf_tail} pd={wf_tail+0.28} ps={wf_tail+0.28} ; wide, out of triode at ss_hot where the pair's Vgs leaves it the least room
 xt2 tn nbias vss vss sky130_fd_pr__nfet_01v8 w={wf_tail} l=0.5 m={nf_tail*k} mult={nf_tail*k} ad={0.14*wf_tail} as={0.14*wf_tail} pd={wf_tail+0.28} ps={wf_tail+0.28} ; matches xt1
 
-* Cross-gated triode degeneration. The pair to triode width ratio of 2.76
+* Cross-gated triode degeneration. The pair to triode width ratio of 2.92
 * sets the third-order null for -40 C. Gm at the Gm loop's 100 mV point then
-* stays within 1% of small-signal Gm at every corner.
+* stays within 2% of small-signal Gm at every corner.
 xk1 tm inp tn vss sky130_fd_pr__nfet_01v8_lvt w={wf_degen} l=0.25 m={nf_degen*k} mult={nf_degen*k} ad={0.14*wf_degen} as={0.14*wf_degen} pd={wf_degen+0.28} ps={wf_degen+0.28} ; short, flat null over corners
 xk2 tn inn tm vss sky130_fd_pr__nfet_01v8_lvt w={wf_degen} l=0.25 m={nf_degen*k} mult={nf_degen*k} ad={0.14*wf_degen} as={0.14*wf_degen} pd={wf_degen+0.28} ps={wf_degen+0.28} ; matches xk1
 

@@ -10,9 +10,9 @@
 *
 * | Role              | Device        | L    | Finger | Per unit |
 * |-------------------|---------------|------|--------|----------|
-* | input pair        | nfet_01v8_lvt | 0.25 | 1.75   | 8        |
-* | degeneration      | nfet_01v8_lvt | 0.25 | 1.27   | 4        |
-* | tail              | nfet_01v8     | 0.5  | 3.69   | 16       |
+* | input pair        | nfet_01v8_lvt | 0.25 | 2.6    | 8        |
+* | degeneration      | nfet_01v8_lvt | 0.25 | 1.78   | 4        |
+* | tail              | nfet_01v8     | 0.5  | 3.69   | 40       |
 * | NMOS cascode      | nfet_01v8_lvt | 0.25 | 1.875  | 8        |
 * | bleed             | pfet_01v8_lvt | 1.0  | 8.1    | 16       |
 * | bleed cascode     | pfet_01v8_lvt | 0.35 | 3.6    | 8        |
@@ -20,13 +20,14 @@
 * | controlled load   | pfet_01v8_lvt | 0.5  | 9.7    | 4        |
 * | PMOS cascode      | pfet_01v8_lvt | 0.6  | 9.6    | 12       |
 * | CMFB pair         | nfet_01v8_lvt | 0.5  | 1.5    | 1 per n  |
-* | CMFB tail         | nfet_01v8     | 0.5  | 3.69   | 2 per n  |
-* | CMFB diode        | pfet_01v8_lvt | 0.5  | 9.7    | 3 per n  |
+* | CMFB tail         | nfet_01v8     | 0.5  | 3.69   | 5 per n  |
+* | CMFB diode        | pfet_01v8_lvt | 0.5  | 9.7    | 4 per n  |
+* | CMFB cascode      | pfet_01v8_lvt | 0.6  | 9.6    | 2 per n  |
 * | varactor          | nfet_01v8     | 1.0  | 0.8    | nv, bank |
 * | sd driver, n      | nfet_01v8     | 0.15 | 0.75   | 2^bit    |
 * | sd driver, p      | pfet_01v8     | 0.15 | 1.5    | 2^bit    |
-.param wf_pair=1.75 nf_pair=8
-.param wf_degen=1.27 nf_degen=4
+.param wf_pair=2.6 nf_pair=8
+.param wf_degen=1.78 nf_degen=4
 .param wf_tail=3.69 nf_tail=40
 .param wf_ncas=1.875 nf_ncas=8
 .param wf_bleed=8.1 nf_bleed=16

@@ -42,13 +42,13 @@ SLICE_GAP = 1.5
 TAP_BAND = 1.0
 BUS_SPACE = 0.7
 
-# Nodes A and B run on 4 um met2 lines, 1.6 um met3 trunks and 1 um
+# Nodes A and B run on 4 um met2 lines, 1.6 um met3 trunks and 0.6 um
 # tracks in the rows, which keeps each node's wiring resistance times its
 # capacitance at w0 well below 0.02 rad (layout/ambgmc_biquad3_rc.md).
 NODES = {"ap", "an", "outp", "outn"}
 NODE_LINE = 4.0
 NODE_TRUNK = 1.6
-NODE_TRACK = 1.0
+NODE_TRACK = 0.6
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -104,8 +104,10 @@ CMFB = [
     ("xb2", "cmfb vcm sb vss", NLVT, 0.5, "wf_cmpair", "n"),
     ("xta", "sa nbias vss vss", NFET, 0.5, "wf_tail", "nf_cmtail*n"),
     ("xtb", "sb nbias vss vss", NFET, 0.5, "wf_tail", "nf_cmtail*n"),
-    ("xds", "sense sense vdd vdd", PLVT, 0.5, "wf_cmdiode", "nf_cmdiode*n"),
-    ("xdc", "cmfb cmfb vdd vdd", PLVT, 0.5, "wf_cmdiode", "nf_cmdiode*n"),
+    ("xds", "sm sense vdd vdd", PLVT, 0.5, "wf_cmdiode", "nf_cmdiode*n"),
+    ("xdsc", "sense pcas sm vdd", PLVT, 0.6, "wf_pcas", "nf_cmcas*n"),
+    ("xdc", "cm cmfb vdd vdd", PLVT, 0.5, "wf_cmdiode", "nf_cmdiode*n"),
+    ("xdcc", "cmfb pcas cm vdd", PLVT, 0.6, "wf_pcas", "nf_cmcas*n"),
 ]
 
 BANK_PORTS = "p n"
@@ -247,8 +249,7 @@ def split_pair(a, b):
         end = start
         while end < len(order) and order[end] == order[start]:
             end += 1
-        item = run(pick[order[start]], end - start, mirror=start >= len(order) / 2)
-        strips.append(item)
+        strips.append(run(pick[order[start]], end - start, mirror=start >= len(order) / 2))
         start = end
     return strips
 
@@ -272,14 +273,9 @@ def cross_gated(a, b):
     count = a["m"]
     if a["d"] != b["s"] or a["s"] != b["d"] or b["m"] != count or a["w"] != b["w"]:
         raise SystemExit("layout: %s and %s are no cross-gated pair" % (a["g"], b["g"]))
-    order = ("ABBA" * count)[:2 * count]
-    pick = {"A": a["g"], "B": b["g"]}
-    halves = []
-    for part, first in ((order[:count], a["d"]), (order[count:], a["s"] if count % 2 else a["d"])):
-        second = a["s"] if first == a["d"] else a["d"]
-        regions = [first if i % 2 == 0 else second for i in range(count + 1)]
-        halves.append(strip(a, [pick[key] for key in part], regions))
-    return halves
+    order = [{"A": a["g"], "B": b["g"]}[key] for key in ("ABBA" * count)[:2 * count]]
+    regions = [a["d"] if i % 2 == 0 else a["s"] for i in range(count + 1)]
+    return [strip(a, order[:count], regions), strip(a, order[count:], regions[::-1])]
 
 
 def varactor_rows(devices, bank, capacity):
@@ -287,9 +283,9 @@ def varactor_rows(devices, bank, capacity):
     rows = []
     for bit in range(4):
         p, n = devices["%s.xv%dp" % (bank, bit)], devices["%s.xv%dn" % (bank, bit)]
-        count = math.ceil(2 * p["m"] / capacity)
-        pairs, extra = divmod(p["m"], count)
-        for part in range(count):
+        parts = math.ceil(2 * p["m"] / capacity)
+        pairs, extra = divmod(p["m"], parts)
+        for part in range(parts):
             gates = 2 * (pairs + (part < extra))
             pattern = "ABBA" if len(rows) % 2 == 0 else "BAAB"
             order = (pattern * gates)[:gates]
@@ -305,8 +301,10 @@ def varactor_rows(devices, bank, capacity):
 class Row:
     """Strips side by side, gate tracks below them and region tracks above."""
 
-    def __init__(self, name, strips, gate_tracks, region_tracks, strap=False, gap=STRIP_GAP, reach=None):
+    def __init__(self, name, strips, gate_tracks, region_tracks, strap=False, gap=STRIP_GAP, reach=None,
+                 paired=False):
         self.name = name
+        self.paired = paired
         self.reach = reach
         self.strips = strips
         self.gate_tracks = gate_tracks
@@ -419,16 +417,25 @@ def draw_strip(canvas, item, x, yb, head_bottom, gate_y, region_y, tracks, row):
     head_top = head_bottom + HEAD_HEIGHT
     contact_y = head_bottom + HEAD_HEIGHT / 2
     head = max(length, HEAD_WIDTH)
+    contacts = []
     for i, (centre, net) in enumerate(gates):
         canvas.box("poly", centre - length / 2, head_top, centre + length / 2, yt + 0.13)
         canvas.box("poly", centre - head / 2, head_bottom, centre + head / 2, head_top)
-        canvas.square("licon", centre, contact_y, CONTACT)
-        canvas.box("li", centre - 0.085, head_bottom, centre + 0.085, head_top)
         if net is None:
             outer = regions[0][0] if i == 0 else regions[-1][0]
+            canvas.square("licon", centre, contact_y, CONTACT)
             canvas.box("li", min(centre, outer) - 0.085, head_bottom, max(centre, outer) + 0.085, head_top)
             canvas.box("li", outer - 0.085, head_bottom, outer + 0.085, yb + width / 2)
-            continue
+        elif row.paired and contacts and contacts[-1][1] == net and contacts[-1][2] == i - 1:
+            canvas.box("poly", gates[i - 1][0], head_bottom, centre, head_top)
+            contacts[-1] = ((gates[i - 1][0] + centre) / 2, net, None)
+        else:
+            contacts.append((centre, net, i))
+
+    # contact each head, or each bridged pair of heads, and strap it down to its track
+    for centre, net, _ in contacts:
+        canvas.square("licon", centre, contact_y, CONTACT)
+        canvas.box("li", centre - 0.085, head_bottom, centre + 0.085, head_top)
         canvas.square("mcon", centre, contact_y, CONTACT)
         track, track_width = gate_y[net]
         canvas.box("met1", centre - STRIPE / 2, track - 0.16, centre + STRIPE / 2, contact_y + 0.145)
@@ -645,48 +652,50 @@ def pack(items, room):
     raise SystemExit("layout: loads do not fit rows of %.1f um" % room)
 
 
+def mirrored_rows(name, pairs, room, **options):
+    """Device pairs in rows of about equal width, the first of each pair left and mirrored on the right."""
+    twin = {id(right): left for left, right in pairs}
+    rows = []
+    for i, part in enumerate(pack([(right, right["m"]) for _, right in pairs], room)):
+        left = [run(twin[id(device)], count) for device, count in reversed(part)]
+        right = [run(device, count, mirror=True) for device, count in part]
+        couples = [(twin[id(device)], device) for device, _ in part]
+        gates = side_tracks((a["g"], b["g"]) for a, b in couples)
+        regions = side_tracks([(a["s"], b["s"]) for a, b in couples] + [(a["d"], b["d"]) for a, b in couples])
+        rows.append(Row("%s%d" % (name, i), left + right, gates, regions, **options))
+    return rows
+
+
 # cells of the biquad
 
 def ota(devices, inst, nets):
     def d(name):
         return devices["%s.%s" % (inst, name)]
 
-    net = nets
-
     def tracks(*specs):
-        return ["|".join(net[part] for part in spec.split("|")) for spec in specs]
+        return ["|".join(nets[part] for part in spec.split("|")) for spec in specs]
 
     # degeneration halves either side of the input pair, which is common centroid
     degeneration = cross_gated(d("xk1"), d("xk2"))
-    pair = split_pair(d("xm1"), d("xm2"))
-    rows_below = [
-        Row("tail", [run(d("xt1"), d("xt1")["m"]), run(d("xt2"), d("xt2")["m"], mirror=True)],
-            tracks("nbias"), tracks("vss", "tm|tn"), reach=1.2),
-        Row("pair", degeneration[:1] + pair + degeneration[1:], tracks("inp", "", "inn"),
-            tracks("tm", "tn", "dn", "", "dp")),
-        Row("cascode", [run(d("xc1"), d("xc1")["m"]), run(d("xc2"), d("xc2")["m"], mirror=True)],
-            tracks("ncas"), tracks("dn|dp", "outn|outp"), reach=1.2),
-    ]
+    pair = Row("pair", degeneration[:1] + split_pair(d("xm1"), d("xm2")) + degeneration[1:],
+               tracks("inp", "", "inn"), tracks("tm", "tn", "dn", "", "dp"))
+    cascode = Row("cascode", [run(d("xc1"), d("xc1")["m"]), run(d("xc2"), d("xc2")["m"], mirror=True)],
+                  tracks("ncas"), tracks("dn|dp", "outn|outp"), reach=1.2)
 
     # bleed cascodes outside the output cascodes, to keep the output tracks short
     cascodes = [run(d("xbq2"), d("xbq2")["m"]), run(d("xq2"), d("xq2")["m"]),
                 run(d("xq1"), d("xq1")["m"], mirror=True), run(d("xbq1"), d("xbq1")["m"], mirror=True)]
-    rows_above = [Row("pcascode", cascodes, tracks("pcas"),
-                      tracks("outn|outp", "ln|lp", "dn|dp", "bn|bp"), reach=1.2)]
+    pcascode = Row("pcascode", cascodes, tracks("pcas"), tracks("outn|outp", "ln|lp", "dn|dp", "bn|bp"), reach=1.2)
 
-    # Fold the loads and bleeds into as many rows as the widest row above
-    # needs, so the block, and the bus of nodes A and B along it, stays short.
-    room = (max(row.width for row in rows_below + rows_above) - STRIP_GAP) / 2
-    right = [(d("xl3"), d("xl3")["m"]), (d("xl1"), d("xl1")["m"]), (d("xb1"), d("xb1")["m"])]
-    twin = {id(d("xl3")): d("xl4"), id(d("xl1")): d("xl2"), id(d("xb1")): d("xb2")}
-    for i, part in enumerate(pack(right, room)):
-        left = [run(twin[id(device)], count) for device, count in reversed(part)]
-        pairs = [(twin[id(device)], device) for device, _ in part]
-        gates = side_tracks((a["g"], b["g"]) for a, b in pairs)
-        regions = side_tracks([("vdd", "vdd")] + [(a["d"], b["d"]) for a, b in pairs])
-        rows_above.append(Row("load%d" % i, left + [run(device, count, mirror=True) for device, count in part],
-                              gates, regions, reach=1.2))
-    loads = tuple(row.name for row in rows_above[1:])
+    # Fold the tails, loads and bleeds into rows no wider than the cascodes,
+    # so the block, and the bus of nodes A and B along it, stays short.
+    room = (max(pcascode.width, pair.width) - STRIP_GAP) / 2
+    tails = mirrored_rows("tail", [(d("xt1"), d("xt2"))], room, reach=1.2)
+    loads = mirrored_rows("load", [(d("xl4"), d("xl3")), (d("xl2"), d("xl1")), (d("xb2"), d("xb1"))],
+                          room, reach=1.2)
+    below, above = tails + [pair, cascode], [pcascode] + loads
+    tails = tuple(row.name for row in tails)
+    loads = tuple(row.name for row in loads)
 
     # Single nets lie nearest the axis, so the two sides of a pair lie far
     # apart. The input tracks span the whole pair row, so each is also tapped
@@ -695,9 +704,9 @@ def ota(devices, inst, nets):
     outputs = ("cascode", "pcascode", "bus") + (("pair",) if crossed else ())
     inputs = () if crossed else ("pair", "bus")
     pairs = [
-        ("tm", "tn", ("tail", "pair")),
-        ("vss", "vss", ("tail", "ring", "bus")),
-        ("nbias", "nbias", ("tail", "bus")),
+        ("tm", "tn", tails + ("pair",)),
+        ("vss", "vss", tails + ("ring", "bus")),
+        ("nbias", "nbias", tails + ("bus",)),
         ("ncas", "ncas", ("cascode", "bus")),
         ("outn", "outp", outputs),
         ("dn", "dp", ("pair", "cascode", "pcascode")),
@@ -709,38 +718,37 @@ def ota(devices, inst, nets):
         ("bn", "bp", ("pcascode",) + loads),
         ("cmfb", "cmfb", loads + ("bus",)),
         ("vdd", "vdd", loads + ("ring", "bus"))]
-    trunks = mirrored([(net[a], net[b], rows) for a, b, rows in pairs if rows])
-    return Slice(inst, rows_below, rows_above, trunks)
+    trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in pairs if rows])
+    return Slice(inst, below, above, trunks)
 
 
 def cmfb(devices, inst, nets):
     def d(name):
         return devices["%s.%s" % (inst, name)]
 
-    net = nets
-
     def tracks(*specs):
-        return ["|".join(net[part] for part in spec.split("|")) for spec in specs]
+        return ["|".join(nets[part] for part in spec.split("|")) for spec in specs]
 
-    rows_below = [
-        Row("tail", [run(d("xta"), d("xta")["m"]), run(d("xtb"), d("xtb")["m"], mirror=True)],
-            tracks("nbias"), tracks("vss", "sa|sb"), reach=1.2),
-        Row("pair", [common_source(d("xa1"), d("xa2")), common_source(d("xb1"), d("xb2"))],
-            tracks("outp|outn", "vcm"), tracks("sa|sb", "sense", "cmfb")),
-    ]
-    rows_above = [
-        Row("diode", [run(d("xds"), d("xds")["m"]), run(d("xdc"), d("xdc")["m"], mirror=True)],
-            tracks("sense|cmfb"), tracks("vdd", "sense|cmfb"), reach=1.2),
-    ]
-    trunks = mirrored([(net[a], net[b], rows) for a, b, rows in [
+    pair = Row("pair", [common_source(d("xa1"), d("xa2")), common_source(d("xb1"), d("xb2"))],
+               tracks("outp|outn", "vcm"), tracks("sa|sb", "sense", "cmfb"))
+    cascode = Row("cascode", [run(d("xdsc"), d("xdsc")["m"]), run(d("xdcc"), d("xdcc")["m"], mirror=True)],
+                  tracks("pcas"), tracks("sm|cm", "sense|cmfb"), reach=1.2)
+    diode = Row("diode", [run(d("xds"), d("xds")["m"]), run(d("xdc"), d("xdc")["m"], mirror=True)],
+                tracks("sense|cmfb"), tracks("vdd", "sm|cm"), reach=1.2)
+    room = (max(pair.width, cascode.width, diode.width) - STRIP_GAP) / 2
+    tails = mirrored_rows("tail", [(d("xta"), d("xtb"))], room, reach=1.2)
+    names = tuple(row.name for row in tails)
+    trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in [
         ("vcm", "vcm", ("pair", "bus")),
-        ("nbias", "nbias", ("tail", "bus")),
-        ("vss", "vss", ("tail", "ring", "bus")),
-        ("sa", "sb", ("tail", "pair")),
-        ("sense", "cmfb", ("pair", "diode", "bus")),
+        ("nbias", "nbias", names + ("bus",)),
+        ("vss", "vss", names + ("ring", "bus")),
+        ("sa", "sb", names + ("pair",)),
+        ("sense", "cmfb", ("pair", "cascode", "diode", "bus")),
+        ("sm", "cm", ("cascode", "diode")),
+        ("pcas", "pcas", ("cascode", "bus")),
         ("vdd", "vdd", ("diode", "ring", "bus")),
         ("outp", "outn", ("pair", "bus"))]])
-    return Slice(inst, rows_below, rows_above, trunks)
+    return Slice(inst, tails + [pair], [cascode, diode], trunks)
 
 
 def bank(devices, inst, nets):
@@ -752,8 +760,9 @@ def bank(devices, inst, nets):
     codes = [nets["code%d" % k] for k in range(4)]
 
     # Rows hold the fingers of bit 1, and bit 3, the largest load, lies
-    # nearest the bus.
-    rows = [Row(name, [item], [p, n], [sd], strap=True)
+    # nearest the bus. Neighbouring gates of one side share a head and its
+    # contact, which halves the straps that load the node.
+    rows = [Row(name, [item], [p, n], [sd], strap=True, paired=True)
             for name, sd, item in varactor_rows(devices, inst, 2 * d("xv1p")["m"])]
     names = {k: tuple(row.name for row in rows if row.name.startswith("bit%d." % k)) for k in range(4)}
 

@@ -25,8 +25,11 @@ for layer in view.each_layer():
     info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
     layer.visible = info is not None and (info.layer, info.datatype) in SHOWN
 
+# size the picture to the block, 1000 pixels wide
 view.max_hier()
 view.zoom_fit()
-print("png: drawing %s" % GDS)
-view.save_image(PNG, 1600, 500)
+box = layout.top_cell().dbbox()
+height = round(1000 * box.height() / box.width())
+print("png: drawing %s, %.0f x %.0f um" % (GDS, box.width(), box.height()))
+view.save_image(PNG, 1000, height)
 print("png: wrote %s, %d bytes" % (PNG, os.path.getsize(PNG)))
