@@ -50,4 +50,4 @@
 * by the ratio of the fixed parts, and CA/CB holds over the codes.
 .param nv_bq1a=17 nv_bq1b=6
 .param nv_bq2a=15 nv_bq2b=6
-.param nv_bq3a=10 nv_bq3b=7
+.param nv_bq3a=11 nv_bq3b=7
