@@ -157,13 +157,13 @@ foreach code 0 15
   echo "cmfb: loop bq1a at code $code"
   save v(xdut.xchain.drive1a) v(xdut.xchain.line1a) i(v.xdut.xchain.vprobe1a)
   alter v.xdut.xchain.vprobe1a acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let tv = -v(xdut.xchain.drive1a)/v(xdut.xchain.line1a)
   set name = "tian_bq1a_c$code"
   wrdata {$name}_tv.txt tv
   alter v.xdut.xchain.vprobe1a acmag=0
   alter i.xdut.xchain.iprobe1a acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   alter i.xdut.xchain.iprobe1a acmag=0
   let forward = -i(v.xdut.xchain.vprobe1a)
   let ti = (1 - forward)/forward
@@ -172,13 +172,13 @@ foreach code 0 15
   echo "cmfb: loop bq1b at code $code"
   save v(xdut.xchain.drive1b) v(xdut.xchain.line1b) i(v.xdut.xchain.vprobe1b)
   alter v.xdut.xchain.vprobe1b acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let tv = -v(xdut.xchain.drive1b)/v(xdut.xchain.line1b)
   set name = "tian_bq1b_c$code"
   wrdata {$name}_tv.txt tv
   alter v.xdut.xchain.vprobe1b acmag=0
   alter i.xdut.xchain.iprobe1b acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   alter i.xdut.xchain.iprobe1b acmag=0
   let forward = -i(v.xdut.xchain.vprobe1b)
   let ti = (1 - forward)/forward
@@ -187,13 +187,13 @@ foreach code 0 15
   echo "cmfb: loop bq2a at code $code"
   save v(xdut.xchain.drive2a) v(xdut.xchain.line2a) i(v.xdut.xchain.vprobe2a)
   alter v.xdut.xchain.vprobe2a acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let tv = -v(xdut.xchain.drive2a)/v(xdut.xchain.line2a)
   set name = "tian_bq2a_c$code"
   wrdata {$name}_tv.txt tv
   alter v.xdut.xchain.vprobe2a acmag=0
   alter i.xdut.xchain.iprobe2a acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   alter i.xdut.xchain.iprobe2a acmag=0
   let forward = -i(v.xdut.xchain.vprobe2a)
   let ti = (1 - forward)/forward
@@ -202,13 +202,13 @@ foreach code 0 15
   echo "cmfb: loop bq2b at code $code"
   save v(xdut.xchain.drive2b) v(xdut.xchain.line2b) i(v.xdut.xchain.vprobe2b)
   alter v.xdut.xchain.vprobe2b acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let tv = -v(xdut.xchain.drive2b)/v(xdut.xchain.line2b)
   set name = "tian_bq2b_c$code"
   wrdata {$name}_tv.txt tv
   alter v.xdut.xchain.vprobe2b acmag=0
   alter i.xdut.xchain.iprobe2b acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   alter i.xdut.xchain.iprobe2b acmag=0
   let forward = -i(v.xdut.xchain.vprobe2b)
   let ti = (1 - forward)/forward
@@ -217,13 +217,13 @@ foreach code 0 15
   echo "cmfb: loop bq3a at code $code"
   save v(xdut.xchain.drive3a) v(xdut.xchain.line3a) i(v.xdut.xchain.vprobe3a)
   alter v.xdut.xchain.vprobe3a acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let tv = -v(xdut.xchain.drive3a)/v(xdut.xchain.line3a)
   set name = "tian_bq3a_c$code"
   wrdata {$name}_tv.txt tv
   alter v.xdut.xchain.vprobe3a acmag=0
   alter i.xdut.xchain.iprobe3a acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   alter i.xdut.xchain.iprobe3a acmag=0
   let forward = -i(v.xdut.xchain.vprobe3a)
   let ti = (1 - forward)/forward
@@ -232,13 +232,13 @@ foreach code 0 15
   echo "cmfb: loop bq3b at code $code"
   save v(xdut.xchain.drive3b) v(xdut.xchain.line3b) i(v.xdut.xchain.vprobe3b)
   alter v.xdut.xchain.vprobe3b acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let tv = -v(xdut.xchain.drive3b)/v(xdut.xchain.line3b)
   set name = "tian_bq3b_c$code"
   wrdata {$name}_tv.txt tv
   alter v.xdut.xchain.vprobe3b acmag=0
   alter i.xdut.xchain.iprobe3b acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   alter i.xdut.xchain.iprobe3b acmag=0
   let forward = -i(v.xdut.xchain.vprobe3b)
   let ti = (1 - forward)/forward
@@ -247,13 +247,13 @@ foreach code 0 15
   echo "cmfb: loop i2v at code $code"
   save v(xdut.xchain.driveo) v(xdut.xchain.lineo) i(v.xdut.xchain.vprobeo)
   alter v.xdut.xchain.vprobeo acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let tv = -v(xdut.xchain.driveo)/v(xdut.xchain.lineo)
   set name = "tian_i2v_c$code"
   wrdata {$name}_tv.txt tv
   alter v.xdut.xchain.vprobeo acmag=0
   alter i.xdut.xchain.iprobeo acmag=1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   alter i.xdut.xchain.iprobeo acmag=0
   let forward = -i(v.xdut.xchain.vprobeo)
   let ti = (1 - forward)/forward

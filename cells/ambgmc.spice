@@ -19,7 +19,7 @@ xbq3 b2p b2n b3p b3n code0 code1 code2 code3 vcm nbias pbias ncas pcas line3a dr
 * I2V into a matched gm load, unity gain
 xi2v b3p b3n outp outn lineo nbias pbias ncas pcas vdd vss ambgmc_ota k=2
 xload outn outp outp outn lineo nbias pbias ncas pcas vdd vss ambgmc_ota k=2
-xcmo outp outn vcm driveo nbias pcas vdd vss ambgmc_cmfb n=4
+xcmo outp outn vcm driveo nbias pcas vdd vss ambgmc_cmfb n=5
 
 * common-mode loop probes, each line joined to its CMFB amplifier
 * Both sources of a probe stay zero unless a testbench sets its vprobe or

@@ -25,7 +25,7 @@ xs3 ibias st ng vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 m=1 mult=1 ad=0.348 as=0
 xn6 pbias vcm pk vss sky130_fd_pr__nfet_01v8_lvt w={wf_pair} l=0.25 m=6 mult=6 ad={0.14*wf_pair} as={0.14*wf_pair} pd={wf_pair+0.28} ps={wf_pair+0.28} ; input pair density, holds xn4 at the tail drain voltage
 xn4 pk nbias vss vss sky130_fd_pr__nfet_01v8 w={wf_tail} l=0.5 m=30 mult=30 ad={0.14*wf_tail} as={0.14*wf_tail} pd={wf_tail+0.28} ps={wf_tail+0.28} ; 3/8 of a unit cell's tails, slews the pbias line at start-up
 xp4 pbias pcas pm vdd sky130_fd_pr__pfet_01v8_lvt w={wf_pcas} l=0.6 m=13 mult=13 ad={0.14*wf_pcas} as={0.14*wf_pcas} pd={wf_pcas+0.28} ps={wf_pcas+0.28} ; cascode density of the cell
-xp5 pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wf_fixed} l=1.0 m=40 mult=40 ad={0.14*wf_fixed} as={0.14*wf_fixed} pd={wf_fixed+0.28} ps={wf_fixed+0.28} ; fixed load density of the cell
+xp5 pm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wf_fixed} l=1.0 m=38 mult=38 ad={0.14*wf_fixed} as={0.14*wf_fixed} pd={wf_fixed+0.28} ps={wf_fixed+0.28} ; fixed load density of the cell
 
 * pmos cascode bias
 xn7 pcas ncas ck vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 m=8 mult=8 ad=0.525 as=0.525 pd=4.03 ps=4.03 ; holds xn5 near the diode drain voltage

@@ -14,6 +14,6 @@ xba ap an code0 code1 code2 code3 vdd vss ambgmc_bank nv={nv_bq3a}
 
 * node B: forward integrator, the biquad output
 xfw ap an outp outn cmfbb nbias pbias ncas pcas vdd vss ambgmc_ota k=1
-xcmb outp outn vcm driveb nbias pcas vdd vss ambgmc_cmfb n=1
+xcmb outp outn vcm driveb nbias pcas vdd vss ambgmc_cmfb n=2
 xbb outp outn code0 code1 code2 code3 vdd vss ambgmc_bank nv={nv_bq3b}
 .ends ambgmc_biquad3

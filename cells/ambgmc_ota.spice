@@ -18,10 +18,10 @@ xk2 tn inn tm vss sky130_fd_pr__nfet_01v8_lvt w={wf_degen} l=0.25 m={nf_degen*k}
 xc1 outn ncas dn vss sky130_fd_pr__nfet_01v8_lvt w={wf_ncas} l=0.25 m={nf_ncas*k} mult={nf_ncas*k} ad={0.14*wf_ncas} as={0.14*wf_ncas} pd={wf_ncas+0.28} ps={wf_ncas+0.28} ; short for phase at 420 MHz
 xc2 outp ncas dp vss sky130_fd_pr__nfet_01v8_lvt w={wf_ncas} l=0.25 m={nf_ncas*k} mult={nf_ncas*k} ad={0.14*wf_ncas} as={0.14*wf_ncas} pd={wf_ncas+0.28} ps={wf_ncas+0.28} ; matches xc1
 
-* Bleed of 0.3 of the pair current into the cascode sources, a copy of the
-* fixed load and its cascode. The output stack then runs at 0.7 of the pair
-* current, which gives node B its gain at ss_hot. A larger bleed starves the
-* cascode at the 90 uA signal peak at -40 C.
+* Bleed of a quarter of the pair current into the cascode sources, a copy of
+* the fixed load and its cascode. The output stack then runs at 0.75 of the
+* pair current, which gives node B its gain at ss_hot. A third starved the
+* NMOS cascode at the signal peak at -40 C and cost 3 dB of THD at ff_cold.
 xb1 bp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wf_bleed} l=1.0 m={nf_bleed*k} mult={nf_bleed*k} ad={0.14*wf_bleed} as={0.14*wf_bleed} pd={wf_bleed+0.28} ps={wf_bleed+0.28} ; fixed load density
 xb2 bn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wf_bleed} l=1.0 m={nf_bleed*k} mult={nf_bleed*k} ad={0.14*wf_bleed} as={0.14*wf_bleed} pd={wf_bleed+0.28} ps={wf_bleed+0.28} ; matches xb1
 xbq1 dp pcas bp vdd sky130_fd_pr__pfet_01v8_lvt w={wf_bcas} l=0.35 m={nf_bcas*k} mult={nf_bcas*k} ad={0.14*wf_bcas} as={0.14*wf_bcas} pd={wf_bcas+0.28} ps={wf_bcas+0.28} ; short, little capacitance on dp

@@ -630,6 +630,8 @@ def fill(items, limit):
             if fit < count:
                 fit -= fit % 2
             if not fit:
+                if not packed[-1]:
+                    raise SystemExit("layout: rows of %.1f um hold no two fingers of L = %g" % (limit, device["l"]))
                 packed.append([])
                 used = 0.0
                 continue
@@ -649,7 +651,7 @@ def pack(items, room):
             if len(packed) <= rows:
                 return packed
             limit += 0.1
-    raise SystemExit("layout: loads do not fit rows of %.1f um" % room)
+    raise SystemExit("layout: devices do not fit rows of %.1f um" % room)
 
 
 def mirrored_rows(name, pairs, room, **options):
