@@ -101,6 +101,6 @@ xki1 shn sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 m=1 mult=1 ad=0.348 as
 xki2 shn sh vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 m=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * dominant pole of the loop
-xcn vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 m=13 mult=13 ad=1.4 as=1.4 pd=10.28 ps=10.28 ; about 20 pF beside the tails' gates
+xcn vss nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 m=2 mult=2 ad=1.4 as=1.4 pd=10.28 ps=10.28 ; about 3 pF, the tails' own gates carry the rest of the loop's dominant pole
 
 .ends ambgmc_gmloop

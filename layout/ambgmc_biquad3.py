@@ -131,7 +131,7 @@ BIQUAD = [
     ("xcma", "cmfb", "ap an vcm drivea", "ncm3"),
     ("xba", "bank", "ap an", "nv_bq3a"),
     ("xfw", "ota", "ap an outp outn cmfbb", 1),
-    ("xcmb", "cmfb", "outp outn vcm driveb", 1),
+    ("xcmb", "cmfb", "outp outn vcm driveb", 2),
     ("xbb", "bank", "outp outn", "nv_bq3b"),
 ]
 PORTS = ("inp inn outp outn code0 code1 code2 code3 vcm nbias pbias ncas pcas "
