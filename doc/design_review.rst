@@ -173,9 +173,8 @@ Third round: drawn fingers, tracking cascode bias and sign-off time
 
 The third review read the drawn biquad 3, the cells and the benches against
 the kit's model files. Its faults keep the review's own numbers, 16 to 21.
-Faults 16 and 17 (damping k as finger counts, the cascode bias over
-temperature) and 18 (the model's current limit) come with the finger-true
-cells and the model's delay, and are not built yet (``signoff/pending``).
+Fault 18 (the model's current limit) comes with the model's delay and is not
+built yet (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +185,19 @@ cells and the model's delay, and are not built yet (``signoff/pending``).
      - Severity
      - Fix
      - Covered by
+   * - 16
+     - Damping k rounded to finger counts breaks Q at code 0: with four pair
+       fingers a side k moves in steps of 0.5, biquad 3's k of 1.24 becomes
+       1.0, and a CA/CB trim through the bank alone leaves Q 7 to 10% high
+       at code 0.
+     - serious
+     - Every role's count per unit cell is a multiple of four and the pair
+       has eight fingers a side, so k is 3.5, 2.75 and 1.25 in whole
+       fingers. The banks are counted in varactor fingers of bit 0, and
+       biquad 3's pair of counts (11 and 7) sets Q at code 7. The finger
+       table is ``cells/ambgmc_sizes.spice``, which the layout script reads.
+     - rows ``biquad3_q``, ``biquad3_q_code0`` and ``biquad3_q_code15`` of
+       ``signoff/ambgmc_biquad3.toml`` on the extracted block
    * - 19
      - At 20 minutes a corner the model bench costs 100 CPU minutes, and its
        planted fault reruns it at every corner, the whole 200-minute budget

@@ -14,9 +14,10 @@ OUT = os.path.join(ROOT, "build", "gds", TOP + ".gds")
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "met2_label": (69, 5), "met2_pin": (69, 16), "boundary": (235, 4),
+    "met2_label": (69, 5), "met2_pin": (69, 16), "met4_label": (71, 5), "met4_pin": (71, 16),
+    "boundary": (235, 4),
 }
 
 # Geometry in um. Track, trunk and ring sizes are kept above the minimum
@@ -40,15 +41,25 @@ RING = 0.5
 RING_MARGIN = 0.8
 SLICE_GAP = 1.5
 TAP_BAND = 1.0
-BUS_SPACE = 0.7
+BUS_SPACE = 0.5
 
-# Nodes A and B run on 4 um met2 lines, 1.6 um met3 trunks and 0.6 um
-# tracks in the rows, which keeps each node's wiring resistance times its
-# capacitance at w0 well below 0.02 rad (layout/ambgmc_biquad3_rc.md).
+# varactor stack spacing
+COMB_GAP = 0.11
+ROW_GAP = 0.27
+SD_ZONE = 1.2
+BAR_EDGE = 0.15
+
+# Nodes A and B run on 1.2 um met4 lines, 0.6 um met3 trunks and 0.4 um
+# tracks, with quiet space around them. The narrow wiring keeps its
+# capacitance low, and its resistance times the node capacitance at w0
+# stays below 0.02 rad (layout/ambgmc_biquad3_rc.md).
 NODES = {"ap", "an", "outp", "outn"}
-NODE_LINE = 4.0
-NODE_TRUNK = 1.6
-NODE_TRACK = 0.6
+NODE_LINE = 1.2
+NODE_TRUNK = 0.6
+NODE_TRACK = 0.4
+NODE_GAP = 1.0
+NODE_CONTACT = 4.8
+BAND_EDGE = 0.6
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -188,9 +199,9 @@ class Canvas:
         x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def label(self, text, x, y):
-        self.cell.shapes(self.index["met2_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
-        self.square("met2_pin", x, y, TRACK)
+    def label(self, text, x, y, layer="met2"):
+        self.cell.shapes(self.index[layer + "_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+        self.square(layer + "_pin", x, y, TRACK)
 
     def via1(self, x, y):
         self.square("via", x, y, 0.15)
@@ -209,6 +220,19 @@ class Canvas:
         x1, y1 = x0 + 0.4 * (columns - 1), y0 + 0.4 * (rows - 1)
         self.box("met2", x0 - 0.2, y0 - 0.15, x1 + 0.2, y1 + 0.15)
         self.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+    def via3(self, x, y, width, height):
+        """via3 cuts on a 0.4 um pitch over the crossing of a trunk and a node line"""
+        columns = max(1, int((width - 0.4) / 0.4 + 1e-9) + 1)
+        rows = max(1, int((height - 0.4) / 0.4 + 1e-9) + 1)
+        x0 = snap(x - 0.2 * (columns - 1))
+        y0 = snap(y - 0.2 * (rows - 1))
+        for i in range(columns):
+            for j in range(rows):
+                self.square("via3", x0 + 0.4 * i, y0 + 0.4 * j, 0.2)
+        x1, y1 = x0 + 0.4 * (columns - 1), y0 + 0.4 * (rows - 1)
+        self.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        self.box("met4", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
 
 # strips: one diffusion each, with its gates and the regions between them
@@ -278,44 +302,32 @@ def cross_gated(a, b):
     return [strip(a, order[:count], regions), strip(a, order[count:], regions[::-1])]
 
 
-def varactor_rows(devices, bank, capacity):
-    """Gates of each bit in rows of up to capacity fingers, rows ABBA and BAAB by turns."""
-    rows = []
-    for bit in range(4):
-        p, n = devices["%s.xv%dp" % (bank, bit)], devices["%s.xv%dn" % (bank, bit)]
-        parts = math.ceil(2 * p["m"] / capacity)
-        pairs, extra = divmod(p["m"], parts)
-        for part in range(parts):
-            gates = 2 * (pairs + (part < extra))
-            pattern = "ABBA" if len(rows) % 2 == 0 else "BAAB"
-            order = (pattern * gates)[:gates]
-            pick = {"A": p["g"], "B": n["g"]}
-            net = [None] + [pick[key] for key in order] + [None]
-            rows.append(("bit%d.%d" % (bit, part), p["d"],
-                         strip(p, net, [p["d"]] * (len(net) + 1))))
-    return rows
-
-
 # rows and their channels
 
 class Row:
-    """Strips side by side, gate tracks below them and region tracks above."""
+    """Strips side by side, gate tracks below them and region tracks above.
 
-    def __init__(self, name, strips, gate_tracks, region_tracks, strap=False, gap=STRIP_GAP, reach=None,
-                 paired=False):
+    Regions on a down track run to the gate side instead, between the heads.
+    """
+
+    def __init__(self, name, strips, gate_tracks, region_tracks, gap=STRIP_GAP, reach=None, paired=False,
+                 offset=0.0, down_tracks=()):
         self.name = name
+        self.offset = offset
         self.paired = paired
         self.reach = reach
         self.strips = strips
         self.gate_tracks = gate_tracks
         self.region_tracks = region_tracks
-        self.strap = strap
+        self.down_tracks = list(down_tracks)
+        self.down = {net for spec in self.down_tracks for net in track_nets(spec)}
         self.gaps = gap if isinstance(gap, list) else [gap] * (len(strips) - 1)
         self.width = sum(strip_width(s) for s in strips) + sum(self.gaps)
+        self.extent = self.width / 2 + abs(offset)
         self.diff_height = max(s["w"] for s in strips)
         self.kind, self.lvt = flavour(strips[0]["model"])
-        self.height = (TAP_BAND + self.span(gate_tracks) + 0.4 + HEAD_HEIGHT + HEAD_GAP
-                       + self.diff_height + 0.6 + self.span(region_tracks))
+        self.height = (TAP_BAND + self.span(gate_tracks) + self.span(self.down_tracks) + 0.4 + HEAD_HEIGHT
+                       + HEAD_GAP + self.diff_height + 0.6 + self.span(region_tracks))
 
     def width_of(self, spec):
         return NODE_TRACK if set(track_nets(spec)) & NODES else TRACK
@@ -345,9 +357,14 @@ def track_nets(spec):
 
 def draw_row(canvas, row, x_center, y0, tracks):
     """Draw a row above its tap band and connect it to its tracks."""
+    if isinstance(row, Stack):
+        row.draw(canvas, x_center, y0 + TAP_BAND, tracks)
+        return
+    x_center += row.offset
     y0 += TAP_BAND
     gate_y = row.centres(row.gate_tracks, y0 + 0.15)
-    head_bottom = y0 + row.span(row.gate_tracks) + 0.4
+    gate_y.update(row.centres(row.down_tracks, y0 + 0.15 + row.span(row.gate_tracks)))
+    head_bottom = y0 + row.span(row.gate_tracks) + row.span(row.down_tracks) + 0.4
     yb = head_bottom + HEAD_HEIGHT + HEAD_GAP
     yt = yb + row.diff_height
     region_y = row.centres(row.region_tracks, yt + 0.6 + 0.15)
@@ -365,53 +382,77 @@ def draw_row(canvas, row, x_center, y0, tracks):
         canvas.box("lvtn", x0 - 0.2, yb - 0.2, x1 + 0.2, yt + 0.2)
 
 
-def draw_strip(canvas, item, x, yb, head_bottom, gate_y, region_y, tracks, row):
-    length, width = item["l"], item["w"]
-    yt = yb + width
-    x_end = x + strip_width(item)
-    canvas.box("diff", x, yb, x_end, yt)
-
-    # place the regions and gates along the strip
+def places(item, x):
+    """Centres of the regions and gates of a strip that starts at x."""
     regions, gates = [], []
     cursor = x
+    last = len(item["regions"]) - 1
     for i, net in enumerate(item["regions"]):
-        span = END_REGION if i in (0, len(item["regions"]) - 1) else INNER_REGION
+        span = END_REGION if i in (0, last) else INNER_REGION
         if i == 0:
             centre = cursor + span - GATE_SPACE - CONTACT / 2
-        elif i == len(item["regions"]) - 1:
+        elif i == last:
             centre = cursor + GATE_SPACE + CONTACT / 2
         else:
             centre = cursor + span / 2
         regions.append((centre, net))
         cursor += span
         if i < len(item["gates"]):
-            gates.append((cursor + length / 2, item["gates"][i]))
-            cursor += length
+            gates.append((cursor + item["l"] / 2, item["gates"][i]))
+            cursor += item["l"]
+    return regions, gates
+
+
+def draw_strip(canvas, item, x, yb, head_bottom, gate_y, region_y, tracks, row):
+    length, width = item["l"], item["w"]
+    yt = yb + width
+    x_end = x + strip_width(item)
+    canvas.box("diff", x, yb, x_end, yt)
+
+    regions, gates = places(item, x)
 
     # contact each region and strap it up to its track
     count = max(1, int((width - 0.12 - CONTACT) / 0.34 + 1e-9) + 1)
     span = CONTACT + 0.34 * (count - 1)
     first = snap(yb + (width - span) / 2)
     for centre, net in regions:
-        for k in range(count):
+        down = net in row.down
+
+        # Contact a wide node drain on the half nearest its track only. The
+        # short li keeps the node off the gate and the source beside it, and
+        # the diffusion beyond drops under 20 mV at the cascode's current.
+        lowest, highest = 0, count
+        if net in NODES and width > NODE_CONTACT:
+            keep = int(count * NODE_CONTACT / width)
+            lowest, highest = (0, keep) if down else (count - keep, count)
+        for k in range(lowest, highest):
             canvas.square("licon", centre, first + CONTACT / 2 + 0.34 * k, CONTACT)
-        li_low = min(first - 0.08, yb + width / 2 - 0.17)
-        li_high = max(first + span + 0.08, yb + width / 2 + 0.17)
+        li_low = first + 0.34 * lowest - 0.08
+        li_high = first + 0.34 * (highest - 1) + CONTACT + 0.08
+        if highest - lowest == count:
+            li_low, li_high = min(li_low, yb + width / 2 - 0.17), max(li_high, yb + width / 2 + 0.17)
         canvas.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
-        # Strap only the upper part in metal where the row allows it. li carries
-        # the rest of the finger's current, which keeps drain and source metal
-        # from running side by side over the whole finger.
-        mcon_low = li_low if row.reach is None else max(li_low, li_high - row.reach)
-        mcons = max(1, int((li_high - mcon_low - CONTACT) / 0.36 + 1e-9) + 1)
-        mcon_first = snap((mcon_low + li_high) / 2 - 0.18 * (mcons - 1))
+
+        # Strap only the part nearest the track in metal where the row allows
+        # it. li carries the rest of the finger's current, which keeps drain
+        # and source metal from running side by side over the whole finger.
+        if down:
+            mcon_low, mcon_high = li_low, li_high if row.reach is None else min(li_high, li_low + row.reach)
+        else:
+            mcon_low, mcon_high = li_low if row.reach is None else max(li_low, li_high - row.reach), li_high
+        mcons = max(1, int((mcon_high - mcon_low - CONTACT) / 0.36 + 1e-9) + 1)
+        mcon_first = snap((mcon_low + mcon_high) / 2 - 0.18 * (mcons - 1))
         for k in range(mcons):
             canvas.square("mcon", centre, mcon_first + 0.36 * k, CONTACT)
-        track, track_width = region_y[net]
-        canvas.box("met1", centre - STRIPE / 2, mcon_first - 0.145, centre + STRIPE / 2, track + 0.16)
+        if down:
+            track, track_width = gate_y[net]
+            canvas.box("met1", centre - STRIPE / 2, track - 0.16, centre + STRIPE / 2,
+                       mcon_first + 0.36 * (mcons - 1) + 0.145)
+        else:
+            track, track_width = region_y[net]
+            canvas.box("met1", centre - STRIPE / 2, mcon_first - 0.145, centre + STRIPE / 2, track + 0.16)
         canvas.via1(centre, track)
         tracks.connect(track, net, centre, track_width)
-    if row.strap:
-        canvas.box("met1", regions[0][0] - STRIPE / 2, yt + 0.25, regions[-1][0] + STRIPE / 2, yt + 0.55)
 
     # draw the gates with their heads, and tie each dummy to its outer region in li
     head_top = head_bottom + HEAD_HEIGHT
@@ -448,6 +489,144 @@ def draw_strip(canvas, item, x, yb, head_bottom, gate_y, region_y, tracks, row):
     return x_end
 
 
+# varactor stacks
+
+class Stack:
+    """Varactor units of four rows about a shared poly comb, between shared sd bars.
+
+    The two rows on each side of a comb share their gate stripes, which run
+    from the outer row's far edge through both rows to the comb. columns
+    holds (sd net, room) from left to right, where room is the most fingers
+    that a row puts in the column, and the first column starts at left, in um
+    from the slice axis. units holds, from the bottom, (gate net, fingers a
+    column for each of the four rows from the bottom). Every row spans the
+    full room, and a row with fewer fingers leaves its last gates out, so an
+    outer row may not hold a gate that its inner row lacks. taps maps a net
+    to the x of its trunk, where a comb or a bar is joined to it.
+    """
+
+    def __init__(self, name, device, columns, units, left):
+        self.name = name
+        self.device = device
+        self.columns = columns
+        self.units = units
+        self.kind, self.lvt = flavour(device["model"])
+        self.taps = {}
+        self.slots = []
+        x = left
+        for i, (sd, room) in enumerate(columns):
+            gates = [None] * (i == 0) + ["comb"] * room + [None] * (i == len(columns) - 1)
+            item = strip(device, gates, [sd] * (len(gates) + 1))
+            self.slots.append((x, item))
+            x += strip_width(item) + STRIP_GAP
+        self.left, self.right = left, x - STRIP_GAP
+        self.width = self.right - self.left
+        self.extent = max(abs(self.left), abs(self.right))
+        self.pitch = SD_ZONE + 4 * device["w"] + 2 * (ROW_GAP + COMB_GAP) + HEAD_HEIGHT
+        self.height = TAP_BAND + 2 * BAR_EDGE + len(units) * self.pitch
+
+    def combs(self):
+        """The x range of the gates that the combs may join, in um from the slice axis."""
+        centres = [c for x, item in self.slots for c, gate in places(item, x)[1] if gate]
+        return min(centres), max(centres)
+
+    def draw(self, canvas, x_center, y0, tracks):
+        width, length = self.device["w"], self.device["l"]
+        head = max(length, HEAD_WIDTH)
+        bar_y = [y0 + BAR_EDGE + self.pitch * i for i in range(len(self.units) + 1)]
+
+        # every row spans the full room of each column, its regions contacted at mid-row
+        for index in range(len(self.units)):
+            bottom = bar_y[index] + SD_ZONE / 2
+            rows = [bottom, bottom + width + ROW_GAP]
+            comb_bottom = rows[1] + width + COMB_GAP
+            comb_y = comb_bottom + HEAD_HEIGHT / 2
+            rows += [comb_bottom + HEAD_HEIGHT + COMB_GAP]
+            rows += [rows[2] + width + ROW_GAP]
+            net, counts = self.units[index]
+            real, dummies = set(), {}
+            for x, item in self.slots:
+                x += x_center
+                regions, gates = places(item, x)
+                for base in rows:
+                    canvas.box("diff", x, base, x + strip_width(item), base + width)
+                    for centre, _ in regions:
+                        canvas.square("licon", centre, base + width / 2, CONTACT)
+
+                # li from each bar through the outer row to the inner row's contact
+                for centre, _ in regions:
+                    canvas.box("li", centre - 0.085, bar_y[index] - 0.115, centre + 0.085,
+                               rows[1] + width / 2 + 0.165)
+                    canvas.box("li", centre - 0.085, rows[2] + width / 2 - 0.165, centre + 0.085,
+                               bar_y[index + 1] + 0.115)
+
+            # gate stripes on each side, from the outer row's far edge or the inner row's to the comb
+            for column, (x, item) in enumerate(self.slots):
+                regions, gates = places(item, x + x_center)
+                first = 1 if column == 0 else 0
+                for side, (outer, inner) in enumerate(((0, 1), (3, 2))):
+                    for i, (centre, gate) in enumerate(gates):
+                        slot = i - first
+                        if gate:
+                            held = [slot < counts[row][column] for row in (outer, inner)]
+                            if held[0] and not held[1]:
+                                raise SystemExit("layout: an outer row of %s holds a gate its inner row lacks"
+                                                 % self.name)
+                            if not held[1]:
+                                continue
+                            real.add(round(centre, 4))
+                        else:
+                            held = [True, True]
+                            dummies[round(centre, 4)] = regions[0][0] if i == 0 else regions[-1][0]
+                        far = rows[outer if held[0] else inner]
+                        if side == 0:
+                            canvas.box("poly", centre - length / 2, far - 0.13, centre + length / 2, comb_bottom)
+                        else:
+                            canvas.box("poly", centre - length / 2, comb_bottom + HEAD_HEIGHT, centre + length / 2,
+                                       far + width + 0.13)
+
+            # Each end dummy has one head on the comb's line, tied in li to its
+            # outer region on both sides of the comb.
+            for centre, outer in dummies.items():
+                canvas.box("poly", centre - head / 2, comb_bottom, centre + head / 2, comb_bottom + HEAD_HEIGHT)
+                canvas.square("licon", centre, comb_y, CONTACT)
+                canvas.box("li", min(centre, outer) - 0.085, comb_bottom, max(centre, outer) + 0.085,
+                           comb_bottom + HEAD_HEIGHT)
+                canvas.box("li", outer - 0.085, rows[1] + width / 2, outer + 0.085, rows[2] + width / 2)
+
+            # poly comb under a met1 strap, contacted at every gate
+            first, last = min(real), max(real)
+            canvas.box("poly", first - length / 2, comb_bottom, last + length / 2, comb_bottom + HEAD_HEIGHT)
+            for centre in real:
+                canvas.square("licon", centre, comb_y, CONTACT)
+                canvas.square("mcon", centre, comb_y, CONTACT)
+            canvas.box("li", first - 0.165, comb_y - 0.085, last + 0.165, comb_y + 0.085)
+            canvas.box("met1", first - 0.145, comb_y - 0.13, last + 0.145, comb_y + 0.13)
+            heads = list(real) + list(dummies)
+            canvas.box("npc", min(heads) - head / 2 - 0.1, comb_bottom - 0.1, max(heads) + head / 2 + 0.1,
+                       comb_bottom + HEAD_HEIGHT + 0.1)
+            for x in self.taps.get(net, ()):
+                if not first - 0.015 <= x_center + x <= last + 0.015:
+                    raise SystemExit("layout: trunk %s misses a comb of %s" % (net, self.name))
+                canvas.via1(x_center + x, comb_y)
+                tracks.connect(comb_y, net, x_center + x)
+
+        # sd bars in met1, each shared by the units either side
+        for y in bar_y:
+            for (sd, _), (x, item) in zip(self.columns, self.slots):
+                centres = [c for c, _ in places(item, x + x_center)[0]]
+                for centre in centres:
+                    canvas.square("mcon", centre, y, CONTACT)
+                taps = [x_center + t for t in self.taps.get(sd, ())]
+                canvas.box("met1", min(centres + taps) - 0.145, y - 0.13, max(centres + taps) + 0.145, y + 0.13)
+                for t in taps:
+                    canvas.via1(t, y)
+                    tracks.connect(y, sd, t)
+
+        canvas.box("nsdm", x_center + self.left - 0.2, bar_y[0] + SD_ZONE / 2 - 0.2,
+                   x_center + self.right + 0.2, bar_y[-1] - SD_ZONE / 2 + 0.2)
+
+
 # channel tracks
 
 class Tracks:
@@ -456,12 +635,14 @@ class Tracks:
     def __init__(self):
         self.points = {}
         self.widths = {}
+        self.layers = {}
         self.scope = None
 
-    def connect(self, y, net, x, width=TRACK, scope=""):
+    def connect(self, y, net, x, width=TRACK, scope="", layer="met2"):
         key = (self.scope if scope == "" else scope, round(y, 4), net)
         self.points.setdefault(key, []).append(x)
         self.widths[key] = max(self.widths.get(key, width), width)
+        self.layers[key] = layer
 
     def heights(self, net):
         return [(y, self.widths[(scope, y, name)]) for (scope, y, name) in self.points
@@ -473,9 +654,9 @@ class Tracks:
             _, y, net = key
             half = self.widths[key] / 2
             x0, x1 = min(xs) - 0.3, max(xs) + 0.3
-            canvas.box("met2", x0, y - half, x1, y + half)
-            spans.setdefault(y, []).append((x0, x1, net))
-        for y, items in spans.items():
+            canvas.box(self.layers[key], x0, y - half, x1, y + half)
+            spans.setdefault((self.layers[key], y), []).append((x0, x1, net))
+        for (_, y), items in spans.items():
             items.sort()
             for (a0, a1, first), (b0, b1, second) in zip(items, items[1:]):
                 if b0 < a1 + 0.3:
@@ -494,7 +675,7 @@ class Slice:
         self.trunks = trunks
         rows = below + above
         trunk_span = max(abs(x) + width / 2 for _, x, _, width in trunks) + TRUNK
-        self.width = snap(max([r.width for r in rows] + [2 * trunk_span]) + 2 * (RING_MARGIN + RING))
+        self.width = snap(2 * max([r.extent for r in rows] + [trunk_span]) + 2 * (RING_MARGIN + RING))
         self.height_below = sum(r.height for r in below) + 2 * (RING_MARGIN + RING)
         self.height_above = sum(r.height for r in above) + 2 * (RING_MARGIN + RING)
 
@@ -542,7 +723,7 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus):
     centre = snap(x0 + block.width / 2)
     x1 = x0 + block.width
 
-    # draw the rows below the bus, the last one nearest to it
+    # draw the rows below the node lines, the last one nearest to them
     ring_top = bus_low
     ring_bottom = ring_top - block.height_below
     y = ring_bottom + RING + RING_MARGIN
@@ -554,7 +735,7 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus):
         y += row.height
     ring(canvas, x0, ring_bottom, x1, ring_top, "p")
 
-    # draw the rows above the bus, in the n-well
+    # draw the rows above the node lines, in the n-well
     ring_low = bus_high
     y = ring_low + RING + RING_MARGIN
     for row in block.above:
@@ -565,26 +746,33 @@ def draw_slice(canvas, block, x0, bus_low, bus_high, tracks, bus):
     ring_high = ring_low + block.height_above
     ring(canvas, x0, ring_low, x1, ring_high, "n")
 
-    # join the rows, the rings and the bus with met3 trunks
+    # join the rows, the rings and the lines with met3 trunks
     rings = {"vss": ring_top - RING / 2, "vdd": ring_low + RING / 2}
     for net, offset, rows, width in block.trunks:
         x = snap(centre + offset)
-        joints = [(y, height) for y, height in tracks.heights(net)
+        joints = [(y, height, "met2") for y, height in tracks.heights(net)
                   if any(spans[r][0] < y < spans[r][1] for r in rows if r in spans)]
-        for y, _ in joints:
+        for y, _, _ in joints:
             tracks.connect(y, net, x)
         if net in bus and "bus" in rows:
             joints.append(bus[net])
-            tracks.connect(bus[net][0], net, x, bus[net][1], scope=None)
+            tracks.connect(bus[net][0], net, x, bus[net][1], scope=None, layer=bus[net][2])
         if net in rings and "ring" in rows:
             canvas.via1(x, rings[net])
-            joints.append((rings[net], TRACK))
+            joints.append((rings[net], TRACK, "met2"))
         if len(joints) < 2:
             raise SystemExit("layout: trunk %s in %s joins nothing" % (net, block.name))
-        ys = [y for y, _ in joints]
+        ys = [y for y, _, _ in joints]
         canvas.box("met3", x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
-        for y, height in joints:
-            canvas.via2(x, y, width, height)
+        # Give a node's joints at least two cuts, since the whole node current
+        # crosses the joint at the OTA that drives it.
+        for y, height, layer in joints:
+            if net in NODES:
+                height = max(height, 0.8)
+            if layer == "met4":
+                canvas.via3(x, y, width, height)
+            else:
+                canvas.via2(x, y, width, height)
     return ring_bottom, ring_high
 
 
@@ -598,9 +786,11 @@ def mirrored(pairs, start=0.4):
     edge = start
     for left, right, rows in pairs:
         width = max(trunk_width(left), trunk_width(right))
+        node = left in NODES or right in NODES
+        edge += (NODE_GAP - TRUNK_GAP) * (node and edge > start)
         offset = edge + width / 2
         trunks += [(left, -offset, rows, width), (right, offset, rows, width)]
-        edge += width + TRUNK_GAP
+        edge += width + (NODE_GAP if node else TRUNK_GAP)
     return trunks
 
 
@@ -680,48 +870,51 @@ def ota(devices, inst, nets):
     # degeneration halves either side of the input pair, which is common centroid
     degeneration = cross_gated(d("xk1"), d("xk2"))
     pair = Row("pair", degeneration[:1] + split_pair(d("xm1"), d("xm2")) + degeneration[1:],
-               tracks("inp", "", "inn"), tracks("tm", "tn", "dn", "", "dp"))
+               tracks("inp", "", "inn"), tracks("tm", "tn", "dn", "", "dp"), paired=True)
     cascode = Row("cascode", [run(d("xc1"), d("xc1")["m"]), run(d("xc2"), d("xc2")["m"], mirror=True)],
                   tracks("ncas"), tracks("dn|dp", "outn|outp"), reach=1.2)
 
-    # bleed cascodes outside the output cascodes, to keep the output tracks short
-    cascodes = [run(d("xbq2"), d("xbq2")["m"]), run(d("xq2"), d("xq2")["m"]),
-                run(d("xq1"), d("xq1")["m"], mirror=True), run(d("xbq1"), d("xbq1")["m"], mirror=True)]
-    pcascode = Row("pcascode", cascodes, tracks("pcas"), tracks("outn|outp", "ln|lp", "dn|dp", "bn|bp"), reach=1.2)
+    # Output cascodes lie nearest the node lines, with their drains run down
+    # to a track on the gate side, away from the sources' straps and track.
+    # The bleed cascodes take a row of their own.
+    pcascode = Row("pcascode", [run(d("xq2"), d("xq2")["m"]), run(d("xq1"), d("xq1")["m"], mirror=True)],
+                   tracks("pcas"), tracks("ln|lp"), reach=1.2, down_tracks=tracks("outn|outp"))
+    bleed = Row("bleed", [run(d("xbq2"), d("xbq2")["m"]), run(d("xbq1"), d("xbq1")["m"], mirror=True)],
+                tracks("pcas"), tracks("dn|dp", "bn|bp"), reach=1.2)
 
-    # Fold the tails, loads and bleeds into rows no wider than the cascodes,
-    # so the block, and the bus of nodes A and B along it, stays short.
-    room = (max(pcascode.width, pair.width) - STRIP_GAP) / 2
-    tails = mirrored_rows("tail", [(d("xt1"), d("xt2"))], room, reach=1.2)
-    loads = mirrored_rows("load", [(d("xl4"), d("xl3")), (d("xl2"), d("xl1")), (d("xb2"), d("xb1"))],
-                          room, reach=1.2)
-    below, above = tails + [pair, cascode], [pcascode] + loads
-    tails = tuple(row.name for row in tails)
-    loads = tuple(row.name for row in loads)
-
-    # Single nets lie nearest the axis, so the two sides of a pair lie far
-    # apart. The input tracks span the whole pair row, so each is also tapped
-    # from the far side, which halves its run.
+    # The two sides of a pair lie either side of the axis, and every node
+    # trunk has quiet neighbours. The damping cell's inputs are its own
+    # outputs, so one trunk a side serves both.
     crossed = nets["inp"] == nets["outn"] and nets["inn"] == nets["outp"]
     outputs = ("cascode", "pcascode", "bus") + (("pair",) if crossed else ())
     inputs = () if crossed else ("pair", "bus")
-    pairs = [
-        ("tm", "tn", tails + ("pair",)),
-        ("vss", "vss", tails + ("ring", "bus")),
-        ("nbias", "nbias", tails + ("bus",)),
-        ("ncas", "ncas", ("cascode", "bus")),
-        ("outn", "outp", outputs),
-        ("dn", "dp", ("pair", "cascode", "pcascode")),
-        ("pcas", "pcas", ("pcascode", "bus")),
-        ("inn", "inp", ("pair", "bus")),
-        ("inp", "inn", inputs),
-        ("pbias", "pbias", loads + ("bus",)),
-        ("ln", "lp", ("pcascode",) + loads),
-        ("bn", "bp", ("pcascode",) + loads),
-        ("cmfb", "cmfb", loads + ("bus",)),
-        ("vdd", "vdd", loads + ("ring", "bus"))]
-    trunks = mirrored([(nets[a], nets[b], rows) for a, b, rows in pairs if rows])
-    return Slice(inst, below, above, trunks)
+
+    def route(tails, loads):
+        pairs = [
+            ("tm", "tn", tails + ("pair",)),
+            ("dn", "dp", ("pair", "cascode", "bleed")),
+            ("ln", "lp", ("pcascode",) + loads),
+            ("bn", "bp", ("bleed",) + loads),
+            ("vss", "vss", tails + ("ring", "bus")),
+            ("nbias", "nbias", tails + ("bus",)),
+            ("ncas", "ncas", ("cascode", "bus")),
+            ("outn", "outp", outputs),
+            ("pcas", "pcas", ("pcascode", "bleed", "bus")),
+            ("inn", "inp", inputs),
+            ("pbias", "pbias", loads + ("bus",)),
+            ("cmfb", "cmfb", loads + ("bus",)),
+            ("vdd", "vdd", loads + ("ring", "bus"))]
+        return mirrored([(nets[a], nets[b], rows) for a, b, rows in pairs if rows])
+
+    # Fold the tails, loads and bleeds into rows as wide as the trunks or the
+    # cascodes, so the block, and the bus of nodes A and B along it, stays short.
+    span = max(abs(x) + width / 2 for _, x, _, width in route(("tail",), ("load",))) + TRUNK
+    room = (max(pcascode.width, pair.width, 2 * span) - STRIP_GAP) / 2
+    tails = mirrored_rows("tail", [(d("xt1"), d("xt2"))], room, reach=1.2)
+    loads = mirrored_rows("load", [(d("xl4"), d("xl3")), (d("xl2"), d("xl1")), (d("xb2"), d("xb1"))],
+                          room, reach=1.2)
+    trunks = route(tuple(row.name for row in tails), tuple(row.name for row in loads))
+    return Slice(inst, tails + [pair, cascode], [pcascode, bleed] + loads, trunks)
 
 
 def cmfb(devices, inst, nets):
@@ -753,6 +946,27 @@ def cmfb(devices, inst, nets):
     return Slice(inst, tails + [pair], [cascode, diode], trunks)
 
 
+def spread(count, rows, order):
+    """count fingers over rows, the odd ones to the rows in order."""
+    share = [count // rows] * rows
+    for row in order[:count % rows]:
+        share[row] += 1
+    return share
+
+
+def free(obstacles, width, reach):
+    """The x in [1, reach] where a trunk at x and its mirror at -x keep clearest of every obstacle."""
+    best, found = 0.3, None
+    for step in range(int((reach - 1.0) / GRID) + 1):
+        x = snap(1.0 + step * GRID)
+        clear = min(abs(side * x - at) - (size + width) / 2 for side in (-1, 1) for at, size in obstacles)
+        if clear >= best:
+            best, found = clear, x
+    if found is None:
+        raise SystemExit("layout: no room for the node trunks of a bank")
+    return found
+
+
 def bank(devices, inst, nets):
     def d(name):
         return devices["%s.%s" % (inst, name)]
@@ -760,52 +974,82 @@ def bank(devices, inst, nets):
     p, n = nets["p"], nets["n"]
     bits = [nets["sd%d" % k] for k in range(4)]
     codes = [nets["code%d" % k] for k in range(4)]
+    counts = [d("xv%dp" % k)["m"] for k in range(4)]
+    if any(d("xv%dn" % k)["m"] != counts[k] or counts[k] != counts[0] << k for k in range(4)):
+        raise SystemExit("layout: %s is no binary bank of equal sides" % inst)
+    varactor = d("xv0p")
 
-    # Rows hold the fingers of bit 1, and bit 3, the largest load, lies
-    # nearest the bus. Neighbouring gates of one side share a head and its
-    # contact, which halves the straps that load the node.
-    rows = [Row(name, [item], [p, n], [sd], strap=True, paired=True)
-            for name, sd, item in varactor_rows(devices, inst, 2 * d("xv1p")["m"])]
-    names = {k: tuple(row.name for row in rows if row.name.startswith("bit%d." % k)) for k in range(4)}
+    # Bit 3 fills a stack of four units in rows of bit 0's count, and bits 0
+    # to 2 share a second stack in three columns. Both run ABBA by units, the
+    # second mirrored, and bit 3, the largest load, lies nearest the nodes.
+    # A side holds eight rows of the shared stack. The odd fingers of a bit
+    # go to inner rows first, and to rows in pairs that sit alike about the
+    # stack's middle, which keeps both sides' centroids together.
+    order = [1, 6, 2, 5, 0, 7, 3, 4]
+    shares = [spread(counts[k], 8, order) for k in range(3)]
+    columns = [(bits[k], max(shares[k])) for k in range(3)]
+    left = -Stack("probe", varactor, columns, [], 0.0).width / 2
+    shared = Stack("probe", varactor, columns, [], left)
+    full = Stack("probe", varactor, [(bits[3], counts[0])], [], 0.0).width
 
-    # drivers of each bit under its sd and code trunks, near the axis
+    # drivers under their sd trunks, each shared bit's trunk over its own column
+    spans = [(x + 0.6, x + strip_width(item) - 0.6) for x, item in shared.slots]
     lower = [run(d("xd%dn" % k), d("xd%dn" % k)["m"], mirror=True) for k in range(4)]
     upper = [run(d("xd%dp" % k), d("xd%dp" % k)["m"], mirror=True) for k in range(4)]
     widths = [strip_width(item) for item in lower]
-    gaps = [max(STRIP_GAP, 2.0 - (widths[k] + widths[k + 1]) / 2) for k in range(3)]
-    lower = Row("lower", lower, ["|".join(codes)], ["vss", "|".join(bits)], gap=gaps)
-    upper = Row("upper", upper, ["|".join(codes)], ["vdd", "|".join(bits)], gap=gaps)
-    place = [-lower.width / 2 + widths[0] / 2]
+    place = []
+    for k, wanted in enumerate([spans[0][1], spans[1][1], spans[2][0], spans[2][0]]):
+        wanted += 0.45
+        if place:
+            wanted = max(wanted, place[-1] + (widths[k - 1] + widths[k]) / 2 + STRIP_GAP)
+        place.append(snap(wanted))
     for k in range(3):
-        place.append(place[-1] + (widths[k] + widths[k + 1]) / 2 + gaps[k])
+        if not spans[k][0] <= place[k] - 0.45 <= spans[k][1]:
+            raise SystemExit("layout: the sd%d trunk of %s misses its column" % (k, inst))
+    gaps = [place[k + 1] - place[k] - (widths[k] + widths[k + 1]) / 2 for k in range(3)]
+    offset = place[0] - widths[0] / 2 + (sum(widths) + sum(gaps)) / 2
+    lower = Row("lower", lower, ["|".join(codes)], ["vss", "|".join(bits)], gap=gaps, offset=offset)
+    upper = Row("upper", upper, ["|".join(codes)], ["vdd", "|".join(bits)], gap=gaps, offset=offset)
+
+    def unit(net, rows):
+        return net, [[shares[k][row] for k in range(3)] for row in rows]
+
+    low = Stack("low", varactor, columns,
+                [unit(p, [0, 1, 2, 3]), unit(n, [0, 1, 2, 3]), unit(n, [4, 5, 6, 7]), unit(p, [4, 5, 6, 7])], left)
+    high = Stack("high", varactor, [(bits[3], counts[0])],
+                 [(net, [[counts[0]]] * 4) for net in (n, p, p, n)], -full / 2)
 
     trunks = []
     for k in range(4):
-        trunks += [(bits[k], place[k] - 0.45, names[k] + ("lower", "upper"), TRUNK),
+        trunks += [(bits[k], place[k] - 0.45, ("lower", "upper", "low" if k < 3 else "high"), TRUNK),
                    (codes[k], place[k] + 0.45, ("lower", "upper", "bus"), TRUNK)]
-
-    # two trunks a side over the varactors, p and n mirrored
-    varactors = tuple(row.name for row in rows) + ("bus",)
-    width = max(row.width for row in rows)
-    quarter = snap(width / 4)
-    step = (NODE_TRUNK + TRUNK_GAP) / 2
-    for x in (quarter - step, -quarter - step):
-        trunks += [(p, x, varactors, NODE_TRUNK), (n, -x, varactors, NODE_TRUNK)]
-    edge = width / 2 - 1.0
+    edge = max(low.extent, high.extent, lower.extent) + 0.5
     trunks += [("vss", -edge, ("lower", "ring", "bus"), TRUNK), ("vss", edge, ("lower", "ring", "bus"), TRUNK),
-               ("vdd", -edge + 0.9, ("upper", "ring", "bus"), TRUNK),
-               ("vdd", edge - 0.9, ("upper", "ring", "bus"), TRUNK)]
-    return Slice(inst, [lower] + rows, [upper], trunks)
+               ("vdd", -edge - 0.9, ("upper", "ring", "bus"), TRUNK),
+               ("vdd", edge + 0.9, ("upper", "ring", "bus"), TRUNK)]
+
+    # one node trunk a side, mirrored, clear of the drivers' trunks and on every comb
+    reach = min(min(-stack.combs()[0], stack.combs()[1]) for stack in (low, high))
+    x = free([(x, size) for _, x, _, size in trunks], NODE_TRUNK, reach)
+    node = {p: -x, n: x}
+    for stack in (low, high):
+        stack.taps = {net: [x] for net, x in node.items()}
+        stack.taps.update({bits[k]: [place[k] - 0.45] for k in range(4)})
+    trunks += [(net, x, ("low", "high", "bus"), NODE_TRUNK) for net, x in node.items()]
+    return Slice(inst, [lower, low, high], [upper], trunks)
 
 
 # top cell
 
-# Quiet lines sit between the two sides of every differential pair, and the
-# order mirrors about vcm, so each line couples alike to the two sides of a
-# pair. The CMFB line of each node faces its own drive line, which the
-# filter joins to it.
-BUS = ["vss", "code0", "cmfbb", "code1", "cmfba", "inp", "ncas", "outp", "nbias", "ap", "vcm",
-       "an", "pbias", "outn", "pcas", "inn", "drivea", "code2", "driveb", "code3", "vdd"]
+# Only the node lines run between the two halves, so the trunks that join
+# the n-channel and p-channel drains of a node stay short, and few other
+# trunks cross them. The quiet lines run outside the halves, from the block
+# outwards. A quiet line sits between the two sides of the input, and the
+# CMFB line of each node faces its own drive line, which the filter joins to
+# it.
+NODE_LINES = [("ap", 0.0), ("outp", 2.2), ("outn", 2.6), ("an", 2.2)]
+LOW_BUS = ["code3", "code2", "code1", "code0", "inn", "ncas", "inp", "vcm", "nbias", "vss"]
+HIGH_BUS = ["pcas", "pbias", "cmfba", "drivea", "driveb", "cmfbb", "vdd"]
 MATCHED = [("ap", "an"), ("outp", "outn")]
 ORDER = ["xcma", "xv2i", "xba", "xq", "xfw", "xfb", "xbb", "xcmb"]
 
@@ -823,15 +1067,23 @@ def main():
     canvas = Canvas()
     tracks = Tracks()
 
-    # stack the bus lines between the n-channel and p-channel halves
+    # lay the node lines in met4, alone between the n-channel and p-channel halves
     bus, y = {}, 0.0
-    for net in BUS:
-        width = NODE_LINE if net in NODES else POWER_TRACK if net in ("vdd", "vss") else TRACK
-        y += width / 2 + BUS_SPACE
-        bus[net] = (y, width)
-        y += width / 2
-    bus_high = y + 1.0
-    bus_low = -1.0
+    for net, gap in NODE_LINES:
+        y += gap + NODE_LINE / 2
+        bus[net] = (snap(y), NODE_LINE, "met4")
+        y += NODE_LINE / 2
+    bus_low, bus_high = -BAND_EDGE, y + BAND_EDGE
+
+    # stack the quiet met2 lines below the lowest n-channel half and above the highest p-channel half
+    for lines, start, step in ((LOW_BUS, bus_low - max(block.height_below for block in blocks), -1),
+                               (HIGH_BUS, bus_high + max(block.height_above for block in blocks), 1)):
+        y = start
+        for net in lines:
+            width = POWER_TRACK if net in ("vdd", "vss") else TRACK
+            y += step * (width / 2 + BUS_SPACE)
+            bus[net] = (snap(y), width, "met2")
+            y += step * width / 2
 
     # place the blocks left to right
     x = 0.0
@@ -843,6 +1095,8 @@ def main():
         print("layout: %s drawn, %.1f um wide" % (block.name, block.width))
         x += block.width + SLICE_GAP
     right = x - SLICE_GAP
+    bottom = min([bottom] + [y - width for y, width, _ in bus.values()])
+    top = max([top] + [y + width for y, width, _ in bus.values()])
 
     # run both lines of a node over the same length, so the two sides load alike
     for pair in MATCHED:
@@ -850,7 +1104,7 @@ def main():
         ends = (min(min(xs) for xs in points), max(max(xs) for xs in points))
         for net in pair:
             for x in ends:
-                tracks.connect(bus[net][0], net, x, bus[net][1], scope=None)
+                tracks.connect(bus[net][0], net, x, bus[net][1], scope=None, layer=bus[net][2])
         print("layout: node %s runs %.1f um of bus" % ("/".join(pair), ends[1] - ends[0]))
     tracks.draw(canvas)
 
@@ -863,7 +1117,7 @@ def main():
         if net not in bus:
             raise SystemExit("layout: port %s has no line on the bus" % net)
         xs = tracks.points[(None, round(bus[net][0], 4), net)]
-        canvas.label(net, min(xs), bus[net][0])
+        canvas.label(net, min(xs), bus[net][0], bus[net][2])
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     canvas.layout.write(OUT)

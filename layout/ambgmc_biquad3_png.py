@@ -10,7 +10,7 @@ PNG = os.path.join(ROOT, "doc", "ambgmc_biquad3_layout.png")
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 # Show the drawing layers only, so the picture stays small
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
 
 view = lay.LayoutView()
 view.load_layout(GDS, 0)

@@ -337,6 +337,74 @@ to 15 while running and printed a recovery time that no row judged, in a
 seconds, against 277. The step figures did not move (ss_cold: overshoot
 0.1098%, settling 5.372 ns centred and 52.53 ns from 0 to 300 mV).
 
+## Drawn fingers and common mode
+
+The figures in this section come from `signoff sim signoff/ambgmc.toml BENCH
+--schematic --samples 0` at the five corners, on the finger-true cells, with
+biquad 3 as its schematic.
+
+**Controlled loads copied the CMFB diode 23 to 40% short.** With every device
+at its drawn finger, the whole filter's nodes sat 9 to 48 mV below vcm at tt
+and ss_cold and 65 mV above it at ff_hot (`cmfb`). The controlled loads run
+with 0.14 V (ss_cold) to 0.28 V (ff_hot) across them, while the CMFB diode
+that they mirror sat at its full Vsg, so per finger they carried 40% less
+current than the diode at ss_cold, 23% less at tt and the same at ff_hot. The
+CMFB then had to move its line by a different amount at each corner, and
+with a diode-loaded CMFB gain near 0.8 the nodes moved with it. Each diode
+of the CMFB now has a cascode on pcas, as the loads do, which holds its drain
+near the loads' own drain voltage. The nodes then sat within 15 mV at four
+corners and 42 mV high at ff_hot.
+
+**Output stack too heavy at ff_hot.** The remaining 42 mV at ff_hot came from
+the bleed and the fixed loads carrying 3 to 4% of the tail current more than
+their replica predicts, because their drains sit lower than the replica's.
+The bleed now takes a quarter of the pair current instead of a third, the
+fixed-load replica is 38 fingers and the CMFB diode 3 fingers per unit, so
+the controlled loads carry about 17% of the stack and the CMFB has more
+current to steer. The nodes sit within 11 mV at tt, 15 mV at ss_cold, 24 mV
+at ss_hot, 3 mV at ff_cold and 31 mV at ff_hot.
+
+**Tails in triode at ss_hot, and a common-mode loop between nodes A and B.**
+With 16 tail fingers of 3.69 um the tails kept -1 mV above Vdsat at ss_hot,
+and their output conductance (0.47 mS a side) made each transconductor sink
+more current as its input common mode rose. Node A's common mode feeds the
+forward cell and node B's the feedback cell, so the two nodes form a
+positive common-mode loop: at ss_hot the `cmfb` bench read Tian's loop gain
+of node B's line as -2.4 to -5 at DC, and the operating point of biquad 3
+alone could settle with node A at 1.34 V and node B at 0.60 V. The tails are
+now 40 fingers, and the input pair (8 fingers of 2.6 um) and its
+degeneration (4 of 1.78 um) are wider, so the pair's Vgs leaves the tails
+120 mV above Vdsat at ss_hot. Node B's loop gain then reads 42 to 990 at
+ss_hot, but its dominant pole lies below 1 kHz there, so the `cmfb` deck now
+sweeps from 1 Hz.
+
+**THD at ff_cold after the wider pair.** The wider pair runs at a lower
+current for the same Gm (347 against 462 uA per cell at tt, `cell`), and the
+NMOS cascode, which carries the pair current less the bleed, clipped at the
+signal peak at -40 C: THD at code 15 read -32.7 dB at ff_cold (`thd`). With
+the bleed at a quarter of the pair current it reads -35.6 dB. The pair to
+triode ratio was recentred for -40 C at 2.92 (cell HD3 -44.0 dB at ss_cold
+and -43.3 dB at ff_cold, `cell`).
+
+**CMFB phase margin at ff_hot.** The larger controlled share raised the CMFB
+loops' crossover, and node A of biquad 3 at code 0 read 41 degrees at ff_hot
+(`cmfb`). Every CMFB now has one unit more than the cells it serves (node B
+two, the I2V five), which raises the line pole, and the margin reads 45.6
+degrees at ff_hot and 55.6 at tt on the schematic.
+
+**Start-up at ss_hot slower with the wider tails.** The 40-finger tails added
+about 20 pF to the nbias line beside the loop's 20 pF capacitor, and the
+filter tail settled 5.6% off its operating point 3 us after a 1 us ramp at
+ss_hot (`startup`). The capacitor on nbias is now about 3 pF, and the figure
+reads 1.0%, with the Gm loop's phase margin 76.7 to 81.1 degrees
+(`gmloop`, tt, ss_cold, ss_hot).
+
+**Varactor fingers of 0.8 um carried their own wiring.** Drawn from the
+finger table, every varactor finger had its own gate head, contact and strap,
+about 1 fF against 1.5 fF of its own off capacitance, and the extraction
+added about 500 fF to each side of node A. The pole of biquad 3 fell from 466
+to 248 MHz at code 0 (`biquad`, tt, extracted against schematic).
+
 ## Layout
 
 **Contacts off the manufacturing grid.** The first GDS had 266 licon and 552

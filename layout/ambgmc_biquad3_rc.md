@@ -1,61 +1,88 @@
 # Biquad 3 node wiring resistance
 
-Nodes A (ap, an) and B (outp, outn) of biquad 3 run on the bus between the
-n-channel and p-channel halves of the block. Each node line is 4 um of met2,
-each node trunk 1.6 um of met3, and each node track in a row 0.6 um of met2.
-Bank A sits between xv2i and xq, in the middle of node A. The wiring of a node
-must keep its series resistance times the node capacitance at w0 below
-0.02 rad, so that it adds little phase to the integrators.
+Nodes A (ap, an) and B (outp, outn) of biquad 3 run on 1.2 um met4 lines in a
+band between the n-channel and p-channel halves of the block, and nothing else
+runs in that band. Each slice joins a node line through a 0.6 um met3 trunk,
+and the trunk reaches the devices over 0.4 um met2 tracks. In the banks, one
+trunk a side feeds a met1 strap over every poly comb. The wiring of a node must
+keep its series resistance times the node capacitance at w0 below 0.02 rad, so
+that it adds little phase to the integrators.
 
-## Estimate
+## Method
 
-The estimate follows the longest run of each node. It starts at the farthest
-finger contact at one end and passes through its row track, its trunk and the
-bus line to the trunk and track at the far end. The via1, mcon and licon of a
-single finger are left out, because each carries only that finger's current.
-Parallel paths are ignored, so the figure is an upper bound. The sheet and via
-resistances are those of the kit's Magic technology file: met2 0.125 ohm/sq,
-met3 0.047 ohm/sq and via2 3.41 ohm per cut. Where a trunk meets a track, 4
-via2 cuts are drawn, and 40 cuts where it meets a node line.
+The estimate takes the OTA output that lies farthest from the node's bank as
+the source, because its current crosses the most wiring. Each segment between
+that output and a capacitance counts with its resistance times the square of
+the share of the node capacitance that lies beyond it. This is the effective
+series resistance of an RC tree seen from its source. A segment that carries
+its load along its length, such as a bank trunk with its combs, counts a third
+of its resistance. A comb strap fed at distances a and b from its two ends
+counts r (a^3 + b^3) / (3 (a + b)^2), where r is its resistance per um.
 
-| Part of the run | Node A (ap) | Node B (outn) |
-|---|---|---|
-| Row tracks, 0.6 um met2 | 6.7 um in xcma and 5.6 um in xfb, 2.52 ohm | 7.5 um in xcmb and 5.6 um in xfw, 2.68 ohm |
-| Trunks, 1.6 um met3 | 24.9 um and 36.9 um, 1.81 ohm | 36.3 um and 25.5 um, 1.82 ohm |
-| via2 at both trunks | 1.88 ohm | 1.88 ohm |
-| Bus line, 4 um met2 | 232.5 um, 7.27 ohm | 126.0 um, 3.94 ohm |
-| Total | 13.5 ohm | 10.3 ohm |
+The sheet and via resistances are those of the kit's Magic technology file.
 
-The an line's longest run ends in bank A instead, through 13.8 um of track and
-a 65.8 um trunk, and reaches 13.3 ohm. Each bank row is tapped by two trunks a
-side, so no varactor gate lies farther than 13.8 um of track from a trunk.
-The outp line reaches 10.1 ohm through bank B.
+| Layer or cut | Resistance |
+|---|---|
+| met1, met2 | 0.125 ohm/sq |
+| met3, met4 | 0.047 ohm/sq |
+| via1 | 4.5 ohm a cut |
+| via2, via3 | 3.41 ohm a cut |
+
+Every node joint has at least two via2 cuts and, on a 1.2 um line, three via3
+cuts.
+
+## Capacitance
+
+The device capacitance of node A is about 0.54 pF at code 0 and 1.43 pF at
+code 15, which follows from the schematic f90 and the extracted wiring. The
+bank holds 0.25 pF and 1.13 pF of it, and the OTA terminals the rest. Node B
+holds CA/CB = 1.63 times less. The extracted wiring adds about 150 fF to each
+half of node A and 83 fF to each half of node B.
+
+## Node A
+
+The source is xfb, at the right end of node A, and the worst side is an,
+whose line lies farthest from the n-channel drains. The table holds the
+segments at code 15.
+
+| Segment | R | Share beyond | Effective R |
+|---|---|---|---|
+| xfb drain track, half of 7 um | 1.09 ohm | 0.97 | 1.04 ohm |
+| via2, 2 cuts | 1.71 ohm | 0.97 | 1.62 ohm |
+| trunk to the line, 14 um | 1.11 ohm | 0.97 | 1.05 ohm |
+| via3, 3 cuts | 1.14 ohm | 0.97 | 1.08 ohm |
+| line to xfw, 36 um | 1.41 ohm | 0.95 | 1.26 ohm |
+| line to xq, 30 um | 1.18 ohm | 0.91 | 0.98 ohm |
+| line to bank A, 19 um | 0.76 ohm | 0.82 | 0.51 ohm |
+| bank A via3, trunk, combs and straps | 4.09 ohm | 0.75 | 2.32 ohm |
+| other slices and the line beyond the bank | | | 0.07 ohm |
+| Total | | | 9.9 ohm |
+
+The ap side reaches 9.7 ohm. Its trunks are shorter, and its line runs 108 um
+from xfb to the bank, against 85 um on an.
+
+## Node B
+
+The source is xfw, at the left end of node B, and the worst side is outn. At
+code 15 the drain track, via2, trunk and via3 of xfw give 4.3 ohm, the line to
+xfb and bank B 2.2 ohm, and bank B's via3, trunk, combs and straps 2.4 ohm,
+for 8.9 ohm in all.
 
 ## Results
 
-The capacitance of node A is about 0.45 pF at code 0 and 0.95 pF at code 15.
-Node B follows from Q = (Gm/Gq) sqrt(CA/CB) with Gq/Gm = kq3 = 1.25 and
-Q = 1.02, which gives CA/CB = 1.63.
+w0 is the extracted f90 of biquad 3 at tt.
 
-| Node | R | Code | C | w0 | R C w0 |
+| Node | Code | C | w0 | Effective R | R C w0 |
 |---|---|---|---|---|---|
-| A | 13.5 ohm | 0 | 0.45 pF | 2 pi 400 MHz | 0.015 rad |
-| A | 13.5 ohm | 15 | 0.95 pF | 2 pi 190 MHz | 0.015 rad |
-| B | 10.3 ohm | 0 | 0.28 pF | 2 pi 400 MHz | 0.007 rad |
-| B | 10.3 ohm | 15 | 0.58 pF | 2 pi 190 MHz | 0.007 rad |
+| A | 0 | 0.69 pF | 2 pi 374 MHz | 7.7 ohm | 0.012 rad |
+| A | 15 | 1.57 pF | 2 pi 164 MHz | 9.9 ohm | 0.016 rad |
+| B | 0 | 0.42 pF | 2 pi 374 MHz | 6.4 ohm | 0.006 rad |
+| B | 15 | 0.96 pF | 2 pi 164 MHz | 8.9 ohm | 0.009 rad |
+
+Node A at code 15 leaves the least margin. The bank trunk and the joints at
+the driving OTA carry most of its resistance, so widen those first if you
+lengthen node A. A 0.8 um line would raise node A to 0.020 rad at code 15.
 
 The figures are for the finger table with nv_bq3a = 11 and nv_bq3b = 7. When
 you change the table, `make gds` prints the bus length of each node, and the
-bus line adds 0.031 ohm for each um of length.
-
-## Wiring capacitance
-
-The extraction puts 406 fF of wiring capacitance on ap, 96 fF of it to an.
-The capacitance between the two sides counts twice for the differential
-signal, so each half of node A sees about 500 fF more than the schematic, and
-each half of node B about 300 fF more. This lowers w0 but leaves R C w0
-nearly as it is, because w0 falls as the capacitance rises. Most of it lies in
-the banks, where every 0.8 um varactor finger has its own poly head, and every
-pair of fingers a contact and a strap. Node wiring at the former widths
-(0.3 um lines and tracks, 0.4 um trunks) carries about a quarter less, at nine
-times the resistance.
+node line adds 0.039 ohm for each um of length.
