@@ -32,12 +32,12 @@ xn7 pcas ncas ck vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 m=8 mult=8 ad=0.5
 xn5 ck nbias vss vss sky130_fd_pr__nfet_01v8 w={wf_tail} l=0.5 m=30 mult=30 ad={0.14*wf_tail} as={0.14*wf_tail} pd={wf_tail+0.28} ps={wf_tail+0.28} ; matches xn4
 xp6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 m=2 mult=2 ad=1.26 as=1.26 pd=9.28 ps=9.28 ; narrow, splits the stack headroom at ss_hot
 
-* reference string: ncas tap, vcm with its dV taps, offset diode, rext target
+* reference string: vcm with its dV taps, offset diode, rext target
 * The diode gives vcm its offset term, so vcm stays within 1.0 to 1.2 V from
 * 1.62 to 1.98 V. vtop - vbot and vref come from equal units carrying the
 * same current, so vref is exactly twice dV.
-xra vdd ncas vss sky130_fd_pr__res_high_po w=0.35 l=45 ; ncas near 0.88 vdd
-xrb ncas vtop vss sky130_fd_pr__res_high_po w=0.35 l=88
+xra vdd upper vss sky130_fd_pr__res_high_po w=0.35 l=45
+xrb upper vtop vss sky130_fd_pr__res_high_po w=0.35 l=88
 xu1 vtop vcm vss sky130_fd_pr__res_high_po w=2 l=65 ; dV unit, 130 um2 for matching
 xu2 vcm vbot vss sky130_fd_pr__res_high_po w=2 l=65 ; dV unit
 xdo vbot vbot vref vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 m=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; offset term, near its zero-tc current
@@ -45,6 +45,24 @@ xu3 vref vr1 vss sky130_fd_pr__res_high_po w=2 l=65 ; rext target, four dV units
 xu4 vr1 vr2 vss sky130_fd_pr__res_high_po w=2 l=65
 xu5 vr2 vr3 vss sky130_fd_pr__res_high_po w=2 l=65
 xu6 vr3 vss vss sky130_fd_pr__res_high_po w=2 l=65
+
+* ncas tracking replica
+* A cascode finger far below the cells' density has its source near the
+* pinch-off voltage of its gate, which is where the cells' cascodes leave
+* saturation (their source plus Vdsat). Holding that source at vcm holds the
+* cascodes' Vds - Vdsat near 0.14 V while Vt falls and Vdsat rises with
+* temperature. A replica at the cells' own density holds Vds instead.
+xt1 vdd ncas track vss sky130_fd_pr__nfet_01v8_lvt w={wf_ncas} l=0.25 m=96 mult=96 ad={0.14*wf_ncas} as={0.14*wf_ncas} pd={wf_ncas+0.28} ps={wf_ncas+0.28} ; about 1/300 of the cells' density, flattest margin from -40 to 125 C
+xt2 track nbias vss vss sky130_fd_pr__nfet_01v8 w={wf_tail} l=0.5 m=1 mult=1 ad={0.14*wf_tail} as={0.14*wf_tail} pd={wf_tail+0.28} ps={wf_tail+0.28} ; tail finger, follows the cells' current
+
+* margin amplifier, holds track at vcm
+* Near -40 C at ss the output reaches the top of its range and the margin
+* settles about 15 mV above its set point.
+xa1 mirror vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=4 mult=4 ad=0.28 as=0.28 pd=2.28 ps=2.28
+xa2 ncas track tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=4 mult=4 ad=0.28 as=0.28 pd=2.28 ps=2.28 ; matches xa1
+xa3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=0.56 as=0.56 pd=4.28 ps=4.28 ; wide, low Vdsat for ncas near vdd at ss_cold
+xa4 ncas mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=0.56 as=0.56 pd=4.28 ps=4.28 ; matches xa3
+xa5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w={wf_tail} l=0.5 m=2 mult=2 ad={0.14*wf_tail} as={0.14*wf_tail} pd={wf_tail+0.28} ps={wf_tail+0.28}
 
 * bias line wiring to the cells
 cwirenbias nbias vss 50f

@@ -10,7 +10,8 @@ import numpy as np
 
 # nodes below the filter's instance, in the order written
 NODES = {
-    "bias lines and core": ["nbias", "xbias.ng", "ncas", "pbias", "pcas", "ibias"],
+    "bias lines and core": ["nbias", "xbias.ng", "ncas", "pbias", "pcas", "ibias", "xbias.track", "xbias.mirror",
+                            "xbias.tail"],
     "rext regulator and reference mirror": ["xloop.am", "xloop.ao", "xloop.eb", "xloop.mn", "xloop.at1",
                                             "xloop.at2", "xloop.mi"],
     "replica outputs and error amplifier": ["xloop.rp", "xloop.rn", "xloop.cmr", "xloop.e1", "xloop.e2",
