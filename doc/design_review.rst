@@ -198,6 +198,20 @@ built yet (``signoff/pending``).
        table is ``cells/ambgmc_sizes.spice``, which the layout script reads.
      - rows ``biquad3_q``, ``biquad3_q_code0`` and ``biquad3_q_code15`` of
        ``signoff/ambgmc_biquad3.toml`` on the extracted block
+   * - 17
+     - A margin floor on the NMOS cascode leaves its capacitance drift in
+       place: with ncas a ratio of the supply the cascode's margin is
+       vcm - ncas + Vt and falls about 140 mV from -40 to 125 C, and the
+       cell's output capacitance rose 12.4 fF at ff and 1.8 V.
+     - serious
+     - ncas comes from a replica cascode finger far below the cells' density
+       whose source an amplifier holds at vcm. Its source sits near the
+       pinch-off voltage of its gate, which is where the cells' cascodes
+       leave saturation, so their Vds - Vdsat holds near 0.14 V. The PMOS
+       side of the cell still moves the output capacitance by about 9 fF
+       (``signoff/pending``).
+     - rows ``cell_cascode_margin_swing``, ``cell_pair_margin_hot``,
+       ``cell_cout_drift``, ``cell_cin_drift`` and ``temperature_drift``
    * - 19
      - At 20 minutes a corner the model bench costs 100 CPU minutes, and its
        planted fault reruns it at every corner, the whole 200-minute budget

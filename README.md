@@ -12,8 +12,10 @@ pair linearised by cross-gated triode degeneration. A Gm reference loop holds
 a replica of four unit cells at 2.4/(2 rext), 1.2 mS with the 2.0 kohm
 off-chip resistor, so the cut-off does not move with process or temperature
 through Gm. The IP is transistor level, kit devices only, and has no logic.
-Biquad 3 with its two banks is drawn (`layout/ambgmc_biquad3.py`), and the
-chain is simulated with its extracted netlist. A Verilog-A model, fitted to
+Every MOSFET is simulated as the finger that is drawn, with its copy count,
+from one finger table. Biquad 3 with its two banks is drawn
+(`layout/ambgmc_biquad3.py`) from the same table, and the chain is simulated
+with its extracted netlist. A Verilog-A model, fitted to
 the transistors at each corner, runs the long records. The datasheet is
 `doc/datasheet.md`.
 
@@ -31,112 +33,124 @@ the transistors at each corner, runs the long records. The datasheet is
 
 ## Results
 
-The table comes from one run of `.ci/run` on a fresh clone of revision
-0864e03 (2026-12-21), printed by `python3 doc/results_table.py` from that
-run's `values.csv`. Each figure is the worst at its corner, over every code,
-input common mode and mismatch sample that the row covers. Every bench that
-runs the whole filter (`ac`, `tempco`, `thd`, `noise`, `supply`, `step`,
-`eye`, `startup`, `gmloop`, `model`) used the extracted biquad 3, with its
-fingers merged as drawn, and the other blocks as schematics with estimated
-wire loads. signoff labels these figures "schematic" because not every block
-is drawn. The `cell` and `cmfb` benches use schematics only. The model rows
-compare the Verilog-A model, fitted in the same run, with the transistor
-chain. biquad3_q is the extracted block alone, from `signoff run
-signoff/ambgmc_biquad3.toml` in the same run. Stretch rows gate nothing.
-`doc/datasheet.md` gives the figures of the earlier circuit with the records
-that CI does not make.
+The table comes from `signoff run signoff/ambgmc.toml` on revision ae1981f
+(2026-12-21, 8 cores), printed by `python3 doc/results_table.py` from that
+run's `values.csv`, and the biquad3_q rows from `signoff run
+signoff/ambgmc_biquad3.toml` on the same revision. Each
+figure is the worst at its corner, over every code, input common mode and
+mismatch sample that the row covers. Every bench that runs the whole filter
+(`ac`, `tempco`, `thd`, `noise`, `supply`, `step`, `eye`, `startup`,
+`gmloop`, `cmfb`, `model`) used the extracted biquad 3, with its fingers
+merged as drawn, and the other blocks as schematics with estimated wire
+loads. signoff labels these figures "schematic" because not every block is
+drawn. The `cell` bench uses schematics only. The model rows compare the
+Verilog-A model, fitted in the same run, with the transistor chain. Stretch
+rows gate nothing. The four common-mode rows were not judged, because the
+`cmfb` post stops at ss_hot (below); the table gives the figures that the
+deck printed at the other corners, and node_common_mode and
+cmfb_line_margin also at ss_hot. `doc/datasheet.md` gives the figures of the
+earlier circuit with the records that CI does not make.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| coverage | <= 6 % | 4.71 | 4.68 | 4.05 | 4.41 | 4.57 |
-| coverage_mismatch | <= 6 % | 4.78 |  |  |  |  |
-| temperature_drift | <= 8 % | 6.97 |  | 6.53 |  | 8.92 |
-| group_delay | <= 0.5 ns | 0.0766 | 0.133 | 0.341 | 0.129 | 0.117 |
-| group_delay_mismatch | <= 0.5 ns | 0.147 |  |  |  |  |
-| dc_gain | >= -1.5 and <= 1.5 dB | -0.487 | -0.516 | -1.03 | -0.435 | -0.646 |
-| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -0.88 |  |  |  |  |
-| thd | <= -32 dB | -43.5 | -35.9 | -41.6 | -36.5 | -48 |
-| thd_mismatch | <= -32 dB | -36.5 |  |  |  |  |
-| thd_stretch | <= -38 dB (stretch) | -43.5 | -35.9 | -41.6 | -36.5 | -48 |
-| noise | <= 1.0 mV | 0.775 | 0.647 | 0.855 | 0.655 | 0.924 |
-| supply_current | <= 14 mA | 13.1 |  |  |  |  |
+| coverage | <= 6 % | 4.61 | 4.59 | 4.16 | 4.43 | 4.27 |
+| coverage_mismatch | <= 6 % | 4.67 |  |  |  |  |
+| temperature_drift | <= 8 % | 2.27 |  | 2.78 |  | 2.47 |
+| group_delay | <= 0.5 ns | 0.03 | 0.0209 | 0.0259 | 0.0486 | 0.0416 |
+| group_delay_mismatch | <= 0.5 ns | 0.0829 |  |  |  |  |
+| dc_gain | >= -1.5 and <= 1.5 dB | -0.533 | -0.66 | -0.713 | -0.531 | -0.519 |
+| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -1.22 |  |  |  |  |
+| thd | <= -32 dB | -44.1 | -38.6 | -49.3 | -35.9 | -49.7 |
+| thd_mismatch | <= -32 dB | -41.4 |  |  |  |  |
+| thd_stretch | <= -38 dB (stretch) | -44.1 | -38.6 | -49.3 | -35.9 | -49.7 |
+| noise | <= 1.0 mV | 0.753 | 0.635 | 0.905 | 0.63 | 0.907 |
+| supply_current | <= 14 mA | 11.4 |  |  |  |  |
 | eye | >= 90 % | 99.9 |  |  |  |  |
-| step | <= 5 % | 0.0341 | 0.109 | 1.24 | 0.011 | 0.00126 |
-| cmfb_phase_margin | >= 45 deg | 67.5 | 81 | 73.5 | 66.6 | 53.8 |
-| gm_loop_phase_margin | >= 45 deg | 86.2 | 85.5 | 88.5 | 83.4 | 87.1 |
-| rext_regulator_phase_margin | >= 45 deg | 54.3 | 58.5 | 59.2 | 48.9 | 51.9 |
-| startup | <= 5 % | 0.00977 | 0.241 | 3.39 | 0.00126 | 0.00189 |
-| model_cutoff | <= 5 % | 2.11 | 0.998 | 1.01 | 0.754 | 3.17 |
-| model_delay_all_codes | <= 0.5 ns (stretch) | 0.196 | 0.216 | 0.208 | 0.215 | 0.219 |
-| coverage_input_cm | <= 6 % | 4.71 | 4.68 | 4.07 | 4.41 | 4.58 |
-| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.58 | -0.674 | -1.42 | -0.616 | -0.689 |
-| group_delay_input_cm | <= 0.5 ns | 0.0766 | 0.133 | 0.428 | 0.13 | 0.117 |
-| thd_input_cm | <= -32 dB | -43.3 | -35.6 | -40.2 | -36.4 | -47.7 |
-| cell_gm | >= 1.164 and <= 1.236 mS (stretch) | 1.2 | 1.2 | 1.2 | 1.21 | 1.21 |
-| cell_gm_input_cm | >= 1.164 and <= 1.236 mS (stretch) | 1.19 | 1.18 | 1.24 | 1.18 | 1.2 |
-| cell_gm_input_cm_high | >= 1.164 and <= 1.236 mS (stretch) | 1.21 | 1.21 | 1.15 | 1.23 | 1.2 |
-| cell_a0 | >= 100 (stretch) | 176 | 154 | 76 | 185 | 156 |
-| cell_gain_budget | <= 0.1 | 0.0532 | 0.0607 | 0.123 | 0.0507 | 0.0599 |
-| cell_hd3 | <= -42 dB (stretch) | -50.4 | -42.1 | -52.1 | -43.3 | -65.9 |
-| cell_phase | <= 3 deg (stretch) | 2.79 | 3 | 2.72 | 2.86 | 2.66 |
-| cell_saturation | >= 50 mV (stretch) | 45.9 | 27.8 | 25.6 | 34.2 | 14.3 |
-| cell_pcas | >= 0.25 V (stretch) | 0.976 | 0.692 | 0.71 | 1.22 | 1.25 |
-| cell_cmfb_line | >= 0 mV (stretch) | 651 | 404 | 510 | 799 | 895 |
-| cell_gm_drift | <= 6 % (stretch) | 0.311 | 0.302 | 0.302 | 0.299 | 0.299 |
-| gm_loop_error | >= -2 and <= 2 % | 0.115 | 0.0442 | 0.045 | 0.63 | 0.421 |
-| gm_loop_error_mismatch | <= 2 % | 3.44 |  |  |  |  |
-| gm_loop_amplifier_low | >= 50 mV | 368 | 502 | 316 | 417 | 155 |
-| gm_loop_amplifier_high | >= 50 mV | 406 | 418 | 125 | 643 | 269 |
-| gm_loop_amplifier_low_mismatch | >= 50 mV | 352 |  |  |  |  |
-| gm_loop_amplifier_high_mismatch | >= 50 mV | 382 |  |  |  |  |
+| step | <= 5 % | 0.00224 | 0.00309 | 0.000341 | 0.00195 | 0.000288 |
+| cmfb_phase_margin | >= 45 deg | 57.7 | 63.8 |  | 55.3 | 47.7 |
+| gm_loop_phase_margin | >= 45 deg | 79.2 | 80.8 | 82.6 | 76.5 | 78.5 |
+| rext_regulator_phase_margin | >= 45 deg | 53.8 | 57.9 | 61.4 | 46.8 | 51.3 |
+| startup | <= 5 % | 0.0265 | 0.0516 | 0.824 | 0.0288 | 0.00196 |
+| model_cutoff | <= 5 % | 1.97 | 2.53 | 1.42 | 1.27 | 1.07 |
+| model_delay_all_codes | <= 0.5 ns (stretch) | 0.104 | 0.104 | 0.102 | 0.096 | 0.0947 |
+| coverage_input_cm | <= 6 % | 4.61 | 4.59 | 4.17 | 4.43 | 4.27 |
+| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.696 | -0.887 | -0.759 | -0.763 | -0.577 |
+| group_delay_input_cm | <= 0.5 ns | 0.03 | 0.0211 | 0.0268 | 0.0487 | 0.0418 |
+| thd_input_cm | <= -32 dB | -43.9 | -38.5 | -47.5 | -35.8 | -48 |
+| cell_gm | >= 1.164 and <= 1.236 mS (stretch) | 1.19 | 1.18 | 1.19 | 1.19 | 1.19 |
+| cell_gm_input_cm | >= 1.164 and <= 1.236 mS (stretch) | 1.16 | 1.15 | 1.19 | 1.16 | 1.18 |
+| cell_gm_input_cm_high | >= 1.164 and <= 1.236 mS (stretch) | 1.2 | 1.21 | 1.18 | 1.22 | 1.19 |
+| cell_a0 | >= 100 (stretch) | 149 | 119 | 113 | 158 | 169 |
+| cell_gain_budget | <= 0.1 | 0.0638 | 0.0799 | 0.084 | 0.0601 | 0.0561 |
+| cell_hd3 | <= -42 dB (stretch) | -56.1 | -47.7 | -68 | -46.1 | -64.3 |
+| cell_phase | <= 3 deg (stretch) | 2.01 | 1.85 | 1.83 | 2.13 | 2.22 |
+| cell_saturation | >= 50 mV (stretch) | 29.4 | 14.4 | 36.1 | 21.8 | 31.1 |
+| cell_pcas | >= 0.25 V (stretch) | 1.01 | 0.709 | 0.786 | 1.24 | 1.32 |
+| cell_cmfb_line | >= 0 mV (stretch) | 653 | 380 | 531 | 788 | 922 |
+| cell_gm_drift | <= 6 % (stretch) | 0.647 | 0.665 | 0.665 | 0.611 | 0.611 |
+| cell_cascode_margin_swing | <= 50 mV | 1.15 | 10 | 10 | 6.42 | 6.42 |
+| cell_pair_margin_hot | >= 50 mV | 230 | 253 | 253 | 206 | 206 |
+| cell_cout_drift | <= 5 fF | 6.35 | 6.7 | 6.7 | 6.27 | 6.27 |
+| cell_cin_drift | <= 5 fF | 0.0532 | 0.0761 | 0.0761 | 0.0909 | 0.0909 |
+| node_common_mode | <= 30 mV | 11.8 | 30.5 | 31.0 | 16.2 | 38.6 |
+| cmfb_line_margin | >= 50 mV | 113 | 78.5 | 173 | 72.1 | 162 |
+| cmfb_loop_gain | >= 20 dB | 16.5 | 15.0 |  | 18.4 | 17.1 |
+| gm_loop_error | >= -2 and <= 2 % | -1.19 | -1.58 | -0.988 | -1.08 | -0.6 |
+| gm_loop_error_mismatch | <= 2 % | 3.6 |  |  |  |  |
+| gm_loop_amplifier_low | >= 50 mV | 325 | 476 | 245 | 386 | 90.2 |
+| gm_loop_amplifier_high | >= 50 mV | 440 | 445 | 188 | 666 | 321 |
+| gm_loop_amplifier_low_mismatch | >= 50 mV | 312 |  |  |  |  |
+| gm_loop_amplifier_high_mismatch | >= 50 mV | 411 |  |  |  |  |
 | vcm_range | >= 1.0 and <= 1.2 V | 1.1 | 1.06 | 1.02 | 1.17 | 1.14 |
-| eye_cold | >= 90 % |  | 99.5 |  |  |  |
-| step_settling | <= 8.5 ns | 5.18 | 5.37 | 7.32 | 5.2 | 6.42 |
-| step_settling_overdrive | <= 8.5 ns (stretch) | 22.5 | 52.4 | 7.49 | 23.8 | 5.81 |
-| startup_max_pad | <= 5 % | 0.00935 | 0.241 | 3.17 | 0.00126 | 0.00155 |
-| startup_max_pad_slow | <= 5 % | 0.000184 | 0 | 0.000192 | 0.00044 | 0.000367 |
-| biquad3_q (drawn block, extracted) | >= 0.98 and <= 1.06 | 1.04 | 1.03 | 0.994 | 1.02 | 1.03 |
+| eye_cold | >= 90 % |  | 99.3 |  |  |  |
+| step_settling | <= 8.5 ns | 5.01 | 5.24 | 5.07 | 5.08 | 4.88 |
+| step_settling_overdrive | <= 8.5 ns (stretch) | 30.4 | 30.3 | 7.36 | 31.3 | 8.33 |
+| startup_max_pad | <= 5 % | 0.0265 | 0.0516 | 0.479 | 0.0126 | 0.00196 |
+| startup_max_pad_slow | <= 5 % | 0.000275 | 6.6e-05 | 0.000237 | 0.000567 | 0.000122 |
+| biquad3_q (drawn block, extracted) | >= 0.98 and <= 1.06 | 1.02 | 1.01 | 1.01 | 1.02 | 1.02 |
+| biquad3_q_code0 (extracted) | >= 0.98 and <= 1.06 | 1.04 | 1.04 | 1.02 | 1.04 | 1.04 |
+| biquad3_q_code15 (extracted) | >= 0.98 and <= 1.06 | 1.01 | 1.00 | 0.998 | 1.01 | 1.01 |
 
-`signoff run signoff/ambgmc.toml` ended SIGNOFF OPEN: every row met except
-temperature_drift (8.92% at ff_hot), cell_gain_budget (0.123 at ss_hot) and
-gm_loop_error_mismatch (3.44%), which are listed with their reasons, best
-figures and recorded attempts in `signoff/pending` (printed by CI) and
-`doc/failures.md`, and both planted circuit faults were caught. Every
-operating point of the run converged without ngspice's transient fallback.
-`signoff/ambgmc_biquad3.toml` ended SIGNOFF PASS (DRC, LVS, extraction,
-biquad3_q and its planted layout fault).
+The run ended SIGNOFF FAIL before `signoff/pending` was brought up to date,
+and every row that failed is now listed there (printed by CI), with its best
+figure and its attempts in `doc/failures.md`: cmfb_phase_margin,
+node_common_mode, cmfb_line_margin and cmfb_loop_gain (below),
+cell_cout_drift (6.7 fF against 5 fF per unit) and gm_loop_error_mismatch
+(3.60%). Both planted circuit faults were caught, and every operating point
+converged without ngspice's transient fallback.
+`signoff/ambgmc_biquad3.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the
+three Q rows and its planted layout fault).
 
-The whole `.ci/run` took 17 minutes on 8 cores. The filter's sign-off took
-921 s of wall time and 98.0 CPU minutes, and the drawn block's 58 s and 3.3
-CPU minutes, 101.3 CPU minutes in all, within the budget of 200 CPU minutes
-that lets a 2-core machine finish inside CI's 120 minutes. `python3 doc/bench_times.py` gives the minutes of
-each bench from its run folders. Each run is one ngspice process on one
-thread, and the folders' file times give its length. The fault rows rerun
-their bench at every corner.
+At ss_hot, node B of biquad 3 and node A form a positive common-mode loop
+through the forward and feedback cells, so Tian's loop gain of node B's line,
+opened on its own, reads -6600 at 1 Hz. The closed loops hold its nodes 31 mV
+from vcm, but the margin code refuses a negative loop gain at DC, as it
+must for a latch, and the `cmfb` bench gives no figure there. Every node
+sits within 12 mV of vcm at tt and within 38.6 mV at every corner, and every
+cmfb line at least 72 mV inside its range.
+
+The filter's sign-off took 769 s of wall time on 8 cores. `python3
+doc/bench_times.py` gives the minutes of each bench from its run folders.
+Each run is one ngspice process on one thread, and the folders' file times
+give its length. The fault rows rerun their bench at every corner.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| ac | 35 | 35.0 | 2.1 min (ff_cold) |
-| cell | 5 | 1.5 | 0.5 min (ff_hot) |
-| cmfb | 5 | 6.5 | 1.5 min (ff_cold) |
-| eye | 2 | 5.1 | 2.7 min (tt) |
-| gmloop | 25 | 3.7 | 0.6 min (ff_cold) |
-| model | 5 | 1.5 | 0.4 min (ff_cold) |
-| noise | 5 | 1.1 | 0.3 min (ff_cold) |
-| startup | 5 | 7.6 | 2.6 min (ff_hot) |
-| step | 5 | 8.8 | 2.7 min (ff_cold) |
-| supply | 1 | 0.3 | 0.3 min (tt) |
-| tempco | 3 | 7.9 | 3.3 min (ff_hot_vdd_1.8) |
-| thd | 25 | 14.2 | 1.3 min (ff_cold) |
-| gmloop (fault gmloop_sink_width) | 5 | 3.3 | 1.4 min (ff_cold) |
-| model (fault ota_cascode_wire) | 5 | 1.5 | 0.4 min (ff_cold) |
-| all | 131 | 97.9 | |
-
-The drawn biquad 3 holds its nodes 82 to 182 mV above vcm at every corner,
-because its fingers fall in narrower bins of the kit's models than the
-schematic's whole widths. No row measures node common modes, so this stands
-in `signoff/pending` (biquad3_common_mode) and in `doc/failures.md` until
-the layout or the schematic is mended.
+| ac | 35 | 33.2 | 1.1 min (ff_cold) |
+| cell | 5 | 3.5 | 0.9 min (ff_hot) |
+| cmfb | 5 | 1.9 | 0.4 min (ss_cold) |
+| eye | 2 | 4.3 | 2.2 min (tt) |
+| gmloop | 25 | 9.5 | 1.7 min (ss_cold) |
+| model | 5 | 1.4 | 0.3 min (ss_cold) |
+| noise | 5 | 0.9 | 0.2 min (ff_hot) |
+| startup | 5 | 5.3 | 1.2 min (ff_cold) |
+| step | 5 | 6.9 | 1.5 min (ff_cold) |
+| supply | 1 | 0.2 | 0.2 min (tt) |
+| tempco | 3 | 6.4 | 2.2 min (ff_hot_vdd_1.8) |
+| thd | 25 | 14.4 | 1.2 min (ff_cold) |
+| gmloop (fault gmloop_sink_width) | 5 | 3.6 | 1.2 min (tt) |
+| model (fault ota_cascode_wire) | 5 | 1.2 | 0.3 min (ss_cold) |
+| all | 131 | 92.7 | |
 
 `make crossed` runs the shortest bench of each block at the crossings of
 process, supply, temperature and passives that the locked corners leave out.
@@ -267,7 +281,7 @@ mode for a while, which the common-mode loops remove (recovery recorded by
 
 | Folder | Content |
 |---|---|
-| `cells/` | one SPICE subcircuit per block; `ambgmc.spice` is the top |
+| `cells/` | one SPICE subcircuit per block; `ambgmc.spice` is the top, and `ambgmc_sizes.spice` holds the finger table (finger width and count of every device role), which the layout script reads too |
 | `layout/` | the klayout.db script of biquad 3 and its picture script |
 | `benches/` | ngspice testbenches, one per figure group |
 | `measure/` | measurement code run after the benches |

@@ -403,7 +403,33 @@ reads 1.0%, with the Gm loop's phase margin 76.7 to 81.1 degrees
 finger table, every varactor finger had its own gate head, contact and strap,
 about 1 fF against 1.5 fF of its own off capacitance, and the extraction
 added about 500 fF to each side of node A. The pole of biquad 3 fell from 466
-to 248 MHz at code 0 (`biquad`, tt, extracted against schematic).
+to 248 MHz at code 0 (`biquad`, tt, extracted against schematic). Each
+bit's varactors are now rows of one gate net on a shared poly comb, ordered
+ABBA and then BAAB, and the node lines run in met4 between the two halves of
+the block with the quiet lines outside it. The extraction gives 148 and 152
+fF on ap and an and 82 and 84 fF on outp and outn (pair coupling counted
+twice), and the pole reads 374 MHz at code 0 against 472 MHz on the
+schematic (`biquad`, tt).
+
+**Cascode margin over temperature (fault 17).** With ncas a tap of the
+supply string, the NMOS cascode's Vds - Vdsat fell from 259 to 122 mV
+between -40 and 125 C at tt and 1.8 V (`cell`), and the cell's output
+capacitance rose 10.8 fF. ncas now comes from a replica cascode finger at
+about 1/300 of the cells' density, fed by one tail finger, whose source an
+amplifier holds at vcm. A finger that far below the cells' density sits with
+its source near the pinch-off voltage of its gate, which is where the cells'
+cascodes leave saturation, so their margin holds near 0.14 V. Attempts on the
+way:
+
+1. The replica's source a divider step below vcm (margin 0.24 V). The swing
+   was under 3 mV, but the margin grew with the supply, and at ff_hot the
+   cell's Gm with its input 0.1 V above vcm fell to 1.08 mS.
+2. The amplifier referred to vbot (margin 0.18 V). The cut-off drift at
+   ff_hot rose from 6.77 to 7.06% on the cells of that time.
+3. Referred to vcm, the margin swing is 1 to 10 mV at every process and the
+   output capacitance moves 6.3 to 6.7 fF (`signoff run` of ae1981f). The rest
+   of that drift sits on the PMOS cascodes and their source nodes, which the
+   ncas bias cannot reach (cell_cout_drift, Open).
 
 ## Layout
 
@@ -583,7 +609,7 @@ planted fault still reads 10.45% at tt and 12.90% at ss_cold.
 
 ## Open
 
-**Cut-off drift over temperature (temperature_drift).** At 1.8 V the unit
+**Cut-off drift over temperature (temperature_drift), now met.** At 1.8 V the unit
 Gm falls from 1.305 mS at -40 C to 1.067 mS at 125 C at tt (`cell`,
 `gm_drift_pct` 19.8%), and the filter's cut-off moves 38% (tt) to 45%
 (ff_hot) against 8% (`tempco`). Three causes add up: the K = 4 core runs in
@@ -660,6 +686,12 @@ line at 1.69 V, out of range, and the drawn biquad 3 sits 82 to 182 mV high
 at every corner (Open below). No attempt has addressed those offsets, whose
 share in the drift at 1.8 V is not measured yet.
 
+7. Finger-true cells (Drawn fingers and common mode above). With every
+   device simulated at its drawn finger, the CMFB diodes cascoded and the
+   tracking ncas, the drift reads 2.27% at tt, 2.78% at ss_hot and 2.47% at
+   ff_hot (`signoff run` of ae1981f, biquad 3 extracted), so the PTAT term of the
+   Gm target was not needed.
+
 **DC gain at the hot corners (dc_gain), now met.** The node B integrator gain is 19
 at ss_hot and 24 at ff_hot against 100 (`cell`, `a0`), so each biquad loses
 about kq/A0 and the chain reads -3.2 dB at ss_hot (`ac`). The PMOS cascode
@@ -696,7 +728,7 @@ the present bias core the chain gives -36.1 dB at ss_cold and -38.5 dB at
 ff_cold at code 15 (`thd`), which meets the specification's -32 dB. The
 stretch -38 dB is missed at ss_cold by 1.9 dB.
 
-**Gain budget at ss_hot (cell_gain_budget).** The sum of k/A0 over the
+**Gain budget at ss_hot (cell_gain_budget), now met.** The sum of k/A0 over the
 biquads and the I2V must stay at or below 0.1. Attempts:
 
 1. The linearised cell with nbias forced for 1.2 mS and vcm at 1.0 V gave
@@ -717,6 +749,8 @@ biquads and the I2V must stay at or below 0.1. Attempts:
    ss_cold, ss_hot, ss_hot_rc_low and ff_hot_lovdd, against 2.2 to 3.5 us
    with the tripled replicas, which is too late for the `startup` record.
    The tripled replicas stay.
+6. Finger-true cells with a quarter of the pair current as bleed. The sum
+   reads 0.084 at ss_hot (`signoff run` of ae1981f).
 
 **Coverage with mismatch (coverage_mismatch), now met.** One of 20 samples
 read 6.68% (`ac`, sample 6), because code 15 sat at 97.3 MHz at tt and that
@@ -744,22 +778,55 @@ and length (same W/L) in the loop itself. At L 2 and 1 the loads no longer
 carried the tails' current at the same gate voltages, the CMFB ran out of
 range and the replica's outputs railed: Gm read 52% high at tt, and at
 ff_cold the loop had no crossover (`gmloop`, five corners). The change was
-reverted. The remaining error is mostly the four replica pairs' offset
+reverted. On the finger-true cells the sigma is 3.60% (`signoff run` of
+ae1981f). The remaining error is mostly the four replica pairs' offset
 against dV = 100 mV. A wider dV costs the cell's linearity at the loop's
 operating point, and more replica cells cost supply current (13.1 of
 14 mA at tt).
 
-**Drawn biquad 3 off its common mode.** With the fingered extraction, node A
-of biquad 3 sits 103 mV above vcm at tt (1.2035 against 1.1007 V) and node B
-82 mV, and at ss_hot 116 and 73 mV, with the node A CMFB line at 1.177 V,
-out of its range (operating point of the chain at code 7, `model` bench
-decks). The schematic biquad 3 with the same wiring sits 3.5 mV above vcm.
-The drawn fingers are 3.5 to 5.7 um wide and fall in narrower bins of the
-kit's models than the schematic's whole widths (W 7 um and above), so the
-PMOS loads outweigh the tails by more than the CMFB's controlled quarter
-can take back. biquad3_q still reads 0.99 to 1.04 and the chain's rows hold
-at the locked corners, but the output stacks of node A lose headroom. At
-ff_hot biquad 1's schematic node A also sits 90 mV high with its CMFB line
-at 1.69 V. Not mended yet: the fix is to draw every finger in the top bin
-(at least 7 um) or to write the schematic with the drawn fingers and
-re-centre the load split, and then to rerun every bench.
+**Drawn biquad 3 off its common mode, now mended.** The drawn fingers fell
+in other bins than the schematic's whole widths, and node A of biquad 3 sat
+103 mV above vcm at tt. The cells now simulate the fingers that are drawn
+(Drawn fingers and common mode above).
+
+**Node common mode (node_common_mode).** Every node sits within 12 mV of vcm
+at tt and 16 mV at ff_cold, but 30.5 mV at ss_cold, 31.0 mV at ss_hot and
+38.6 mV at ff_hot (`signoff run` of ae1981f, biquad 3 extracted), against 30
+mV. The bleed and fixed loads carry 3 to 4% of the tail current more than
+their replica predicts, because their drains sit lower than the replica's,
+and the diode-loaded CMFB has a gain near 0.8 from the node to its line, so
+the node moves about as far as the line must. Attempts: the CMFB tails on
+the cells' tail finger (ff_hot 65 mV), cascoded CMFB diodes (42 mV), and the
+bleed at a quarter of the pair current with a larger controlled share (31
+mV on the schematic, 38.6 mV with biquad 3 drawn). A replica of the bleed's
+own drain voltage, or a CMFB with gain, is the next step.
+
+**Common-mode loops at ss_hot (cmfb_phase_margin).** The phase margin reads
+47.7 degrees at ff_hot and 55 to 64 degrees at the other corners except
+ss_hot (`signoff run` of ae1981f), where Tian's loop gain of node B's line in
+biquad 3 reads -6600 at 1 Hz. Node B's common mode feeds the feedback cell,
+which sinks more from node A as its inputs rise, and node A's feeds the
+forward cell, which then sinks less from node B, so the two nodes form a
+positive common-mode loop that outweighs node B's own output conductance
+once its line is opened. The closed loop holds (the operating point sits 31
+mV from vcm), but `loop_post.py` refuses a negative loop gain at DC as it
+must for a latch, so the row is not judged there. Attempts: the tails and
+pair widened for 120 mV of tail margin (the schematic's node B loops then
+read +42 to +990), a larger controlled share, and one more CMFB unit on
+every node. The drawn block's extra capacitance on node A lowers node A's
+loop gain further. The fix is a stronger node A loop or tails whose current
+does not follow their drain, for example at L 1.0, which the first try
+(36 fingers of 8.2 um) did not bias correctly at the ff corners.
+
+**DC gain of the common-mode loops (cmfb_loop_gain).** The node A loops read
+15.0 to 18.4 dB against 20 dB (`signoff run` of ae1981f). The damping cell's
+inputs sit on its own outputs, so the output conductance of its tails loads
+node A's common mode k times. Attempts: the CMFB pairs on node A three times
+wider (1.2 dB more, but the phase margin at ff_hot fell to 35.6 degrees,
+reverted), the controlled share from 13 to 17% of the stack (1.7 dB more),
+and one more CMFB unit on every node (no change in gain).
+
+**Output capacitance over temperature (cell_cout_drift).** The tracking ncas
+took the cell's output capacitance drift from 9.5 to 6.7 fF per unit (`cell`,
+ae1981f), against 5 fF. The remainder sits on the PMOS cascodes and their
+source nodes. No attempt has addressed it yet.
