@@ -208,29 +208,24 @@ class Canvas:
         self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
         self.box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
 
-    def via2(self, x, y, width=TRUNK, height=TRACK):
-        """via2 cuts on a 0.4 um pitch over the crossing of a trunk and a line"""
+    def cuts(self, layer, x, y, width, height):
+        """Cuts on a 0.4 um pitch over the crossing of a trunk and a line, and their span"""
         columns = max(1, int((width - 0.4) / 0.4 + 1e-9) + 1)
         rows = max(1, int((height - 0.4) / 0.4 + 1e-9) + 1)
         x0 = snap(x - 0.2 * (columns - 1))
         y0 = snap(y - 0.2 * (rows - 1))
         for i in range(columns):
             for j in range(rows):
-                self.square("via2", x0 + 0.4 * i, y0 + 0.4 * j, 0.2)
-        x1, y1 = x0 + 0.4 * (columns - 1), y0 + 0.4 * (rows - 1)
+                self.square(layer, x0 + 0.4 * i, y0 + 0.4 * j, 0.2)
+        return x0, y0, x0 + 0.4 * (columns - 1), y0 + 0.4 * (rows - 1)
+
+    def via2(self, x, y, width=TRUNK, height=TRACK):
+        x0, y0, x1, y1 = self.cuts("via2", x, y, width, height)
         self.box("met2", x0 - 0.2, y0 - 0.15, x1 + 0.2, y1 + 0.15)
         self.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
     def via3(self, x, y, width, height):
-        """via3 cuts on a 0.4 um pitch over the crossing of a trunk and a node line"""
-        columns = max(1, int((width - 0.4) / 0.4 + 1e-9) + 1)
-        rows = max(1, int((height - 0.4) / 0.4 + 1e-9) + 1)
-        x0 = snap(x - 0.2 * (columns - 1))
-        y0 = snap(y - 0.2 * (rows - 1))
-        for i in range(columns):
-            for j in range(rows):
-                self.square("via3", x0 + 0.4 * i, y0 + 0.4 * j, 0.2)
-        x1, y1 = x0 + 0.4 * (columns - 1), y0 + 0.4 * (rows - 1)
+        x0, y0, x1, y1 = self.cuts("via3", x, y, width, height)
         self.box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
         self.box("met4", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
