@@ -541,7 +541,8 @@ corners and 2.50% at ss_hot (3.00% before), and an operating point started
 from nbias at 1.4 V at tt, ss_hot and ff_cold comes out at the normal point.
 
 **Listed, not mended.** These rows miss at crossed corners only, and are
-recorded here and in `signoff/pending`:
+recorded here and in `signoff/pending`. On the first linearised cells (`make
+crossed` on 40d9b84) they were:
 
 | Row | Crossed corner | Figure | Limit |
 |---|---|---|---|
@@ -550,10 +551,14 @@ recorded here and in `signoff/pending`:
 | gm_loop_amplifier_high | ff_hot_lovdd | 13 mV | 50 mV |
 | vcm_range | ff_hot_lovdd | 0.9999 V | 1.0 V |
 
-The first two come from node B's gain when hot (cell_gain_budget under Open
-below). At 1.62 V, 125 C and fast devices the error amplifier drives nbias
-within 13 mV of its output stage's limit, and vcm sits 0.1 mV under the
-varactor gates' range.
+The first two came from node B's gain when hot. On the finger-true cells
+(`make crossed` on 6e18f4b) the first three are met (-0.90 dB, 0.094 and 71
+mV), and vcm still sits 0.1 mV under the varactor gates' range at
+ff_hot_lovdd. The rows that also miss at the locked corners miss there too:
+node_common_mode 39.3 mV at ff_hot_rc_high, cmfb_loop_gain 11.2 dB at
+ss_hot_rc_low and cell_cout_drift 7.5 fF at ss_cold_rc_low (Open below).
+The common-mode loops' phase margin is 47.6 degrees or more at every crossed
+corner.
 
 ## Model
 
