@@ -48,7 +48,7 @@ xdut inp inn b3p b3n code0 code1 code2 code3 vcm nbias pbias ncas pcas cmfba cmf
 * I2V into its gm load and the sampler
 xi2v b3p b3n outp outn cmfbo nbias pbias ncas pcas vdd 0 ambgmc_ota k=2
 xload outn outp outp outn cmfbo nbias pbias ncas pcas vdd 0 ambgmc_ota k=2
-xcmo outp outn vcm cmfbo nbias pcas vdd 0 ambgmc_cmfb n=4
+xcmo outp outn vcm cmfbo nbias pcas vdd 0 ambgmc_cmfb n=5
 cloadp outp 0 150f
 cloadn outn 0 150f
 

@@ -36,7 +36,7 @@ vsensen holdn outn dc 0
 xfw vcm vcm bp bn cmfbb nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
 xfb bp bn fbp fbn cmfbfb nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
 xnext bp bn nxp nxn cmfbnx nbias pbias ncas pcas vdd 0 ambgmc_ota k=1
-xcmb bp bn vcm cmfbb nbias pcas vdd 0 ambgmc_cmfb n=1
+xcmb bp bn vcm cmfbb nbias pcas vdd 0 ambgmc_cmfb n=2
 xcmfb fbp fbn vcm cmfbfb nbias pcas vdd 0 ambgmc_cmfb n=1
 xcmnx nxp nxn vcm cmfbnx nbias pcas vdd 0 ambgmc_cmfb n=1
 efbp fbp 0 vcm 0 1

@@ -82,7 +82,7 @@ foreach code 0 15
   * which have the same fingers, density and terminal voltages.
   let vthp = abs(@m.xdut.xchain.xbq1.xcma.xdc.msky130_fd_pr__pfet_01v8_lvt[vth])
   let vthn = @m.xdut.xchain.xbq1.xcma.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let line = v(xdut.xchain.line1a)
+  let line = v(xdut.xchain.line_bq1a)
   let margin = 1000*min(v(vdd) - vthp - line, line - (v(vcm) - vthn))
   echo "line_bq1a_c$code = $&line"
   echo "line_margin_bq1a_c$code = $&margin"
@@ -92,7 +92,7 @@ foreach code 0 15
   end
   let vthp = abs(@m.xdut.xchain.xbq1.xcmb.xdc.msky130_fd_pr__pfet_01v8_lvt[vth])
   let vthn = @m.xdut.xchain.xbq1.xcmb.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let line = v(xdut.xchain.line1b)
+  let line = v(xdut.xchain.line_bq1b)
   let margin = 1000*min(v(vdd) - vthp - line, line - (v(vcm) - vthn))
   echo "line_bq1b_c$code = $&line"
   echo "line_margin_bq1b_c$code = $&margin"
@@ -102,7 +102,7 @@ foreach code 0 15
   end
   let vthp = abs(@m.xdut.xchain.xbq2.xcma.xdc.msky130_fd_pr__pfet_01v8_lvt[vth])
   let vthn = @m.xdut.xchain.xbq2.xcma.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let line = v(xdut.xchain.line2a)
+  let line = v(xdut.xchain.line_bq2a)
   let margin = 1000*min(v(vdd) - vthp - line, line - (v(vcm) - vthn))
   echo "line_bq2a_c$code = $&line"
   echo "line_margin_bq2a_c$code = $&margin"
@@ -112,7 +112,7 @@ foreach code 0 15
   end
   let vthp = abs(@m.xdut.xchain.xbq2.xcmb.xdc.msky130_fd_pr__pfet_01v8_lvt[vth])
   let vthn = @m.xdut.xchain.xbq2.xcmb.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let line = v(xdut.xchain.line2b)
+  let line = v(xdut.xchain.line_bq2b)
   let margin = 1000*min(v(vdd) - vthp - line, line - (v(vcm) - vthn))
   echo "line_bq2b_c$code = $&line"
   echo "line_margin_bq2b_c$code = $&margin"
@@ -122,7 +122,7 @@ foreach code 0 15
   end
   let vthp = abs(@m.xdut.xchain.xbq2.xcma.xdc.msky130_fd_pr__pfet_01v8_lvt[vth])
   let vthn = @m.xdut.xchain.xbq2.xcma.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let line = v(xdut.xchain.line3a)
+  let line = v(xdut.xchain.line_bq3a)
   let margin = 1000*min(v(vdd) - vthp - line, line - (v(vcm) - vthn))
   echo "line_bq3a_c$code = $&line"
   echo "line_margin_bq3a_c$code = $&margin"
@@ -132,7 +132,7 @@ foreach code 0 15
   end
   let vthp = abs(@m.xdut.xchain.xbq2.xcmb.xdc.msky130_fd_pr__pfet_01v8_lvt[vth])
   let vthn = @m.xdut.xchain.xbq2.xcmb.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let line = v(xdut.xchain.line3b)
+  let line = v(xdut.xchain.line_bq3b)
   let margin = 1000*min(v(vdd) - vthp - line, line - (v(vcm) - vthn))
   echo "line_bq3b_c$code = $&line"
   echo "line_margin_bq3b_c$code = $&margin"
@@ -142,7 +142,7 @@ foreach code 0 15
   end
   let vthp = abs(@m.xdut.xchain.xcmo.xdc.msky130_fd_pr__pfet_01v8_lvt[vth])
   let vthn = @m.xdut.xchain.xcmo.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let line = v(xdut.xchain.lineo)
+  let line = v(xdut.xchain.line_i2v)
   let margin = 1000*min(v(vdd) - vthp - line, line - (v(vcm) - vthn))
   echo "line_i2v_c$code = $&line"
   echo "line_margin_i2v_c$code = $&margin"
@@ -154,111 +154,23 @@ foreach code 0 15
   * Tian's injections in each loop probe, Tv = -v(drive)/v(line) and Ti from
   * the current into the drive side. The sweeps start far below the loops'
   * dominant poles, so T is real at their first point.
-  echo "cmfb: loop bq1a at code $code"
-  save v(xdut.xchain.drive1a) v(xdut.xchain.line1a) i(v.xdut.xchain.vprobe1a)
-  alter v.xdut.xchain.vprobe1a acmag=1
-  ac dec 20 1 1g
-  let tv = -v(xdut.xchain.drive1a)/v(xdut.xchain.line1a)
-  set name = "tian_bq1a_c$code"
-  wrdata {$name}_tv.txt tv
-  alter v.xdut.xchain.vprobe1a acmag=0
-  alter i.xdut.xchain.iprobe1a acmag=1
-  ac dec 20 1 1g
-  alter i.xdut.xchain.iprobe1a acmag=0
-  let forward = -i(v.xdut.xchain.vprobe1a)
-  let ti = (1 - forward)/forward
-  wrdata {$name}_ti.txt ti
-  destroy all
-  echo "cmfb: loop bq1b at code $code"
-  save v(xdut.xchain.drive1b) v(xdut.xchain.line1b) i(v.xdut.xchain.vprobe1b)
-  alter v.xdut.xchain.vprobe1b acmag=1
-  ac dec 20 1 1g
-  let tv = -v(xdut.xchain.drive1b)/v(xdut.xchain.line1b)
-  set name = "tian_bq1b_c$code"
-  wrdata {$name}_tv.txt tv
-  alter v.xdut.xchain.vprobe1b acmag=0
-  alter i.xdut.xchain.iprobe1b acmag=1
-  ac dec 20 1 1g
-  alter i.xdut.xchain.iprobe1b acmag=0
-  let forward = -i(v.xdut.xchain.vprobe1b)
-  let ti = (1 - forward)/forward
-  wrdata {$name}_ti.txt ti
-  destroy all
-  echo "cmfb: loop bq2a at code $code"
-  save v(xdut.xchain.drive2a) v(xdut.xchain.line2a) i(v.xdut.xchain.vprobe2a)
-  alter v.xdut.xchain.vprobe2a acmag=1
-  ac dec 20 1 1g
-  let tv = -v(xdut.xchain.drive2a)/v(xdut.xchain.line2a)
-  set name = "tian_bq2a_c$code"
-  wrdata {$name}_tv.txt tv
-  alter v.xdut.xchain.vprobe2a acmag=0
-  alter i.xdut.xchain.iprobe2a acmag=1
-  ac dec 20 1 1g
-  alter i.xdut.xchain.iprobe2a acmag=0
-  let forward = -i(v.xdut.xchain.vprobe2a)
-  let ti = (1 - forward)/forward
-  wrdata {$name}_ti.txt ti
-  destroy all
-  echo "cmfb: loop bq2b at code $code"
-  save v(xdut.xchain.drive2b) v(xdut.xchain.line2b) i(v.xdut.xchain.vprobe2b)
-  alter v.xdut.xchain.vprobe2b acmag=1
-  ac dec 20 1 1g
-  let tv = -v(xdut.xchain.drive2b)/v(xdut.xchain.line2b)
-  set name = "tian_bq2b_c$code"
-  wrdata {$name}_tv.txt tv
-  alter v.xdut.xchain.vprobe2b acmag=0
-  alter i.xdut.xchain.iprobe2b acmag=1
-  ac dec 20 1 1g
-  alter i.xdut.xchain.iprobe2b acmag=0
-  let forward = -i(v.xdut.xchain.vprobe2b)
-  let ti = (1 - forward)/forward
-  wrdata {$name}_ti.txt ti
-  destroy all
-  echo "cmfb: loop bq3a at code $code"
-  save v(xdut.xchain.drive3a) v(xdut.xchain.line3a) i(v.xdut.xchain.vprobe3a)
-  alter v.xdut.xchain.vprobe3a acmag=1
-  ac dec 20 1 1g
-  let tv = -v(xdut.xchain.drive3a)/v(xdut.xchain.line3a)
-  set name = "tian_bq3a_c$code"
-  wrdata {$name}_tv.txt tv
-  alter v.xdut.xchain.vprobe3a acmag=0
-  alter i.xdut.xchain.iprobe3a acmag=1
-  ac dec 20 1 1g
-  alter i.xdut.xchain.iprobe3a acmag=0
-  let forward = -i(v.xdut.xchain.vprobe3a)
-  let ti = (1 - forward)/forward
-  wrdata {$name}_ti.txt ti
-  destroy all
-  echo "cmfb: loop bq3b at code $code"
-  save v(xdut.xchain.drive3b) v(xdut.xchain.line3b) i(v.xdut.xchain.vprobe3b)
-  alter v.xdut.xchain.vprobe3b acmag=1
-  ac dec 20 1 1g
-  let tv = -v(xdut.xchain.drive3b)/v(xdut.xchain.line3b)
-  set name = "tian_bq3b_c$code"
-  wrdata {$name}_tv.txt tv
-  alter v.xdut.xchain.vprobe3b acmag=0
-  alter i.xdut.xchain.iprobe3b acmag=1
-  ac dec 20 1 1g
-  alter i.xdut.xchain.iprobe3b acmag=0
-  let forward = -i(v.xdut.xchain.vprobe3b)
-  let ti = (1 - forward)/forward
-  wrdata {$name}_ti.txt ti
-  destroy all
-  echo "cmfb: loop i2v at code $code"
-  save v(xdut.xchain.driveo) v(xdut.xchain.lineo) i(v.xdut.xchain.vprobeo)
-  alter v.xdut.xchain.vprobeo acmag=1
-  ac dec 20 1 1g
-  let tv = -v(xdut.xchain.driveo)/v(xdut.xchain.lineo)
-  set name = "tian_i2v_c$code"
-  wrdata {$name}_tv.txt tv
-  alter v.xdut.xchain.vprobeo acmag=0
-  alter i.xdut.xchain.iprobeo acmag=1
-  ac dec 20 1 1g
-  alter i.xdut.xchain.iprobeo acmag=0
-  let forward = -i(v.xdut.xchain.vprobeo)
-  let ti = (1 - forward)/forward
-  wrdata {$name}_ti.txt ti
-  destroy all
+  foreach loop bq1a bq1b bq2a bq2b bq3a bq3b i2v
+    echo "cmfb: loop $loop at code $code"
+    save v(xdut.xchain.drive_{$loop}) v(xdut.xchain.line_{$loop}) i(v.xdut.xchain.vprobe_{$loop})
+    alter v.xdut.xchain.vprobe_{$loop} acmag=1
+    ac dec 20 1 1g
+    let tv = -v(xdut.xchain.drive_{$loop})/v(xdut.xchain.line_{$loop})
+    set name = "tian_{$loop}_c$code"
+    wrdata {$name}_tv.txt tv
+    alter v.xdut.xchain.vprobe_{$loop} acmag=0
+    alter i.xdut.xchain.iprobe_{$loop} acmag=1
+    ac dec 20 1 1g
+    alter i.xdut.xchain.iprobe_{$loop} acmag=0
+    let forward = -i(v.xdut.xchain.vprobe_{$loop})
+    let ti = (1 - forward)/forward
+    wrdata {$name}_ti.txt ti
+    destroy all
+  end
   save all
 end
 

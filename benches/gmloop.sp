@@ -37,16 +37,16 @@ cloadn outn 0 150f
 .param node_hint={0.4*vdd+0.384}
 .param line_hint={vdd-0.574+0.00144*tnode+1.064*sw_vth0_sky130_fd_pr__pfet_01v8_lvt}
 .nodeset v(xchain.xbq1.ap)={node_hint} v(xchain.xbq1.an)={node_hint} v(xchain.b1p)={node_hint} v(xchain.b1n)={node_hint}
-.nodeset v(xchain.line1a)={line_hint} v(xchain.line1b)={line_hint}
+.nodeset v(xchain.line_bq1a)={line_hint} v(xchain.line_bq1b)={line_hint}
 .nodeset v(xchain.xbq2.ap)={node_hint} v(xchain.xbq2.an)={node_hint} v(xchain.b2p)={node_hint} v(xchain.b2n)={node_hint}
-.nodeset v(xchain.line2a)={line_hint} v(xchain.line2b)={line_hint}
+.nodeset v(xchain.line_bq2a)={line_hint} v(xchain.line_bq2b)={line_hint}
 .nodeset v(xchain.xbq3.ap)={node_hint} v(xchain.xbq3.an)={node_hint} v(xchain.b3p)={node_hint} v(xchain.b3n)={node_hint}
-.nodeset v(xchain.line3a)={line_hint} v(xchain.line3b)={line_hint}
+.nodeset v(xchain.line_bq3a)={line_hint} v(xchain.line_bq3b)={line_hint}
 .nodeset v(xchain.xbq1.xba.sd0)=0 v(xchain.xbq1.xba.sd1)=0 v(xchain.xbq1.xba.sd2)=0 v(xchain.xbq1.xba.sd3)={vdd}
 .nodeset v(xchain.xbq1.xbb.sd0)=0 v(xchain.xbq1.xbb.sd1)=0 v(xchain.xbq1.xbb.sd2)=0 v(xchain.xbq1.xbb.sd3)={vdd}
 .nodeset v(xchain.xbq2.xba.sd0)=0 v(xchain.xbq2.xba.sd1)=0 v(xchain.xbq2.xba.sd2)=0 v(xchain.xbq2.xba.sd3)={vdd}
 .nodeset v(xchain.xbq2.xbb.sd0)=0 v(xchain.xbq2.xbb.sd1)=0 v(xchain.xbq2.xbb.sd2)=0 v(xchain.xbq2.xbb.sd3)={vdd}
-.nodeset v(xchain.lineo)={line_hint} v(outp)={node_hint} v(outn)={node_hint}
+.nodeset v(xchain.line_i2v)={line_hint} v(outp)={node_hint} v(outn)={node_hint}
 
 * probe cell on the line, outputs held at vcm, for the Gm that the loop sets
 vdiff vdiff 0 dc 0 ac 0

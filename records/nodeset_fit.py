@@ -21,7 +21,7 @@ NODES = {
                                             "xloop.shn"],
     "signal nodes": [f"xchain.xbq{stage}.{node}" for stage in (1, 2, 3) for node in ("ap", "an")]
                     + [f"xchain.b{stage}{side}" for stage in (1, 2, 3) for side in "pn"],
-    "cmfb lines": [f"xchain.line{stage}{node}" for stage in (1, 2, 3) for node in "ab"] + ["xchain.lineo"],
+    "cmfb lines": [f"xchain.line_bq{stage}{node}" for stage in (1, 2, 3) for node in "ab"] + ["xchain.line_i2v"],
 }
 TOP_NODES = ["outp", "outn"]
 # every other node of the filter, except the banks' code-driven sd nodes

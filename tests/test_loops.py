@@ -314,11 +314,12 @@ def test_unknown_bench_fails(tmp_path):
 def test_cmfb_deck_sweeps_every_loop():
     text = (ROOT / "benches" / "cmfb.sp").read_text()
     codes = [line.split()[2:] for line in text.splitlines() if line.strip().startswith("foreach code ")]
-    assert codes == [["0", "15"]]
-    stems = re.findall(r'set name = "tian_(\w+)_c\$code"', text)
-    assert sorted(f"{stem}_c{code}" for stem in stems for code in codes[0]) == sorted(CMFB_LOOPS)
+    loops = [line.split()[2:] for line in text.splitlines() if line.strip().startswith("foreach loop ")]
+    assert codes == [["0", "15"]] and len(loops) == 1
+    assert sorted(f"{loop}_c{code}" for loop in loops[0] for code in codes[0]) == sorted(CMFB_LOOPS)
+    assert 'set name = "tian_{$loop}_c$code"' in text
     for vector in ("tv", "ti"):
-        assert text.count(f"wrdata {{$name}}_{vector}.txt {vector}") == len(stems)
+        assert f"wrdata {{$name}}_{vector}.txt {vector}" in text
 
 
 def test_gmloop_deck_writes_every_loop():

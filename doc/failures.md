@@ -355,6 +355,13 @@ of the CMFB now has a cascode on pcas, as the loads do, which holds its drain
 near the loads' own drain voltage. The nodes then sat within 15 mV at four
 corners and 42 mV high at ff_hot.
 
+**Fewer fixed-load replica fingers moved every node down.** Before the
+diodes were cascoded, the fixed-load replica went from 40 to 43 fingers to
+take current off the fixed loads, and the nodes fell from -17 to -84 mV at
+tt and to -110 mV at ss_cold (`cmfb`), because every corner's error moved
+the same way. The replica went back to 40 fingers, and the cascoded diodes
+above took the spread between corners out instead.
+
 **Output stack too heavy at ff_hot.** The remaining 42 mV at ff_hot came from
 the bleed and the fixed loads carrying 3 to 4% of the tail current more than
 their replica predicts, because their drains sit lower than the replica's.
@@ -410,6 +417,19 @@ the block with the quiet lines outside it. The extraction gives 148 and 152
 fF on ap and an and 82 and 84 fF on outp and outn (pair coupling counted
 twice), and the pole reads 374 MHz at code 0 against 472 MHz on the
 schematic (`biquad`, tt).
+
+**A Gm loop sample through the transient fallback, and DC gain with
+mismatch.** The first sign-off of the finger-true cells with biquad 3 drawn
+(before the tracking ncas) solved one `gmloop` mismatch sample (tt, sample
+1) only through ngspice's transient fallback, and one `ac` sample read -1.60
+dB of DC gain against -1.5 dB. The tracking ncas adds devices, which changes
+every sample's mismatch draw, and the hints were refitted with it: the
+sign-off of ae1981f solved every operating point without the fallback, and
+its worst sample reads -1.22 dB. The gain spread over the 20 samples (-0.06
+to -1.60 dB before) comes mostly from the Gm ratio of each biquad's V2I and
+feedback cells, which the wider pair's lower overdrive makes more sensitive
+to threshold mismatch, so the margin there is smaller than on the first
+linearised cells (-0.88 dB).
 
 **Cascode margin over temperature (fault 17).** With ncas a tap of the
 supply string, the NMOS cascode's Vds - Vdsat fell from 259 to 122 mV
