@@ -129,11 +129,12 @@ must for a latch, and the `cmfb` bench gives no figure there. Every node
 sits within 12 mV of vcm at tt and within 38.6 mV at every corner, and every
 cmfb line at least 72 mV inside its range.
 
-`.ci/run` on a fresh clone of 6a3042c, with the pending list of that revision,
-ended SIGNOFF OPEN for the filter (657 s of wall time, 70.4 CPU minutes) and
-SIGNOFF PASS for the drawn block (57 s, 3.4 CPU minutes), 73.8 CPU minutes in
-all against the budget of 200 that lets a 2-core machine finish inside CI's
-120 minutes. The sign-off of ae1981f behind the table took 769 s of wall
+`.ci/run` on a fresh clone of 65c80a0 in a sibling folder, with an empty
+HOME, ended SIGNOFF OPEN for the filter (584 s of wall time, 62.3 CPU
+minutes) and SIGNOFF PASS for the drawn block (59 s, 3.4 CPU minutes), 65.6
+CPU minutes in all against the budget of 200 that lets a 2-core machine
+finish inside CI's 120 minutes, and no operating point needed ngspice's
+transient fallback. The sign-off of ae1981f behind the table took 769 s of wall
 time on 8 cores. `python3
 doc/bench_times.py` gives the minutes of each bench from its run folders.
 Each run is one ngspice process on one thread, and the folders' file times
