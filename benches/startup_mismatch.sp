@@ -27,7 +27,7 @@ reset
 * hold pbias 100 mV below its live level in the dead state
 op
 let pdead = v(xdut.pbias) - 0.1
-echo "startup_mismatch: live pbias $&v(xdut.pbias) V, dead state at $&pdead V"
+echo "startup_mismatch: live pbias $&v(xdut.pbias) V, dead state at $&pdead V, live sg $&v(xdut.xloop.sg) V"
 alterparam pbias_dead = $&pdead
 
 * release from the dead state for 20 us (case 0), then ramp the supply from

@@ -70,12 +70,13 @@ xnc2 vnc ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=1 mult=1 ad=0.58 as
 * start-up aid
 * A tail-density detector holds sg high while the tails carry less than about
 * a quarter of their current, and xsu then charges nctl far faster than the
-* error amplifier's few microamperes can, and xsb does the same for the
-* heavily loaded pbias line. Once the loop runs, sg sits near vss.
+* error amplifier's few microamperes can. Once the loop runs, sg sits near
+* vss. The aid must not touch pbias, because loads pulled stronger than the
+* tails rail both replica outputs, and the error amplifier then sees no
+* difference and lets the aid hold itself on.
 xsp sg ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=4 m=1 mult=1 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 ; about 1 uA
 xsd sg nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail density, about 8 uA when on
 xsu vdd sg nctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsb pbias sg vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 m=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; helps pull the heavily loaded pbias line down
 
 * latch release
 * With nbias far too high the derived loads pull both replica outputs to

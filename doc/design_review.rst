@@ -245,3 +245,10 @@ built yet (``signoff/pending``).
        probe at the follower's gate, with 2 pF and 15 pF on the pin.
      - row ``rext_regulator_phase_margin`` (``gmloop`` bench) at every
        corner
+   * - 22
+     - -40 C with mismatch: the start-up aid held pbias low, both replica
+       outputs railed, and the bias stayed dead.
+     - serious
+     - The aid acts on nctl alone.
+     - rows ``startup_mismatch`` and ``release_mismatch``, 16 samples at
+       tt, ss_cold and ff_cold

@@ -157,6 +157,25 @@ lowers the amplifier's gm without slowing its slew, and gives 48.9 degrees at
 ff_cold and 54.3 to 59.2 elsewhere with 15 pF (`gmloop`), with start-up
 within 3.39% at ss_hot (2.50% before, `startup`).
 
+**Bias latched dead with mismatch at -40 C.** With the kit's local
+mismatch on every device (`startup_mismatch`, 16 samples a corner, code 15,
+2 pF on rext), six samples at ff_cold and one at tt stayed with every node
+near vdd after a 1 us ramp, one at ff_cold and two at ss_cold after a 1 ms
+ramp, and four at ss_cold 20 us after release from the dead state (801 mV
+from vcm at worst). The start-up detector trips only 20 to 55 mV below the
+live nbias at -40 C. With sg high, xsb pulled pbias 80 to 100 mV low, the
+fixed loads outran the tails, both replica outputs railed, and the error
+amplifier saw no difference while xsu held nbias just under the trip. xsb
+is removed, so the aid acts on nctl alone and a replica short of Gm always
+shows it. Every sample is live at tt, ss_cold and ff_cold (at most 50 mV
+from vcm, sg at most 65 mV in the live state), and the start-up itself is
+faster (`startup` 0.15% at ss_hot against 0.82%, at most 0.04% at the
+crossed corners). Removing a device shifts every later device's mismatch
+draw. With xsb's drain on vss, which keeps the earlier draws, the mismatch
+rows at tt read as before (Gm loop error 3.60% sigma, DC gain -1.22 dB).
+With xsb removed they read 4.47% and -1.49 dB on the new draws (`signoff
+sim ... ac gmloop thd --corner tt --samples 20`).
+
 ## Filter
 
 **Cut-off 318 MHz at code 0 and Q 40% high.** Node A carries three
