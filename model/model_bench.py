@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ambgmc model against the transistors"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ from ambgmc_measure import MeasureError, cutoff, gd_variation, group_delay_at, r
 
 TRANSISTOR_CODES = [0, 7, 15]
 CHAIN_NODESETS = am.ROOT / "benches" / "ambgmc_nodeset.spice"
+PARAMS_DIR = am.MODEL_DIR / "params"
 
 
 def fixture(cell):
@@ -141,9 +143,24 @@ def prepare(header, netlist, folder, corner):
     return params, params_path, osdi
 
 
-def main():
+def shipped_params(corner):
+    """The committed parameter set of one corner."""
+    path = PARAMS_DIR / f"{corner}.spice"
+    if not path.is_file():
+        raise am.ModelError(f"no parameter set model/params/{corner}.spice for corner {corner}")
+    return path
+
+
+def main(shipped=False):
     header, netlist, folder, corner = environment()
-    params, params_path, osdi = prepare(header, netlist, folder, corner)
+
+    # fit the parameters, or take the committed set as a user includes it
+    if shipped:
+        osdi = am.compile_model(folder)
+        params_path = shipped_params(corner)
+        print(f"model: the committed parameter set model/params/{corner}.spice")
+    else:
+        _, params_path, osdi = prepare(header, netlist, folder, corner)
 
     # run the model and the transistors
     am.ngspice(model_deck(os.environ.get("SIGNOFF_VDD", "1.8"), params_path, osdi), folder, "model")
@@ -182,8 +199,12 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="ambgmc model against the transistors")
+    parser.add_argument("--shipped", action="store_true",
+                        help="run the committed parameter set of the corner in place of a fit")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.shipped)
     except am.ModelError as error:
         print(f"model: error: {error}", file=sys.stderr)
         sys.exit(1)
