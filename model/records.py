@@ -373,11 +373,11 @@ def read_runs(run_folder, bench, corners, name, failures):
     return runs
 
 
-def run_table(command, date, status):
+def run_table(command, date, status, revision_text):
     return ["| Run | |", "|---|---|",
             f"| Command | `{command}` |",
             f"| Date | {date or 'unknown, no run wrote its start time'} |",
-            f"| Revision | {revision()} |",
+            f"| Revision | {revision_text} |",
             f"| signoff exit status | {status} |", ""]
 
 
@@ -399,6 +399,8 @@ def number(value, scale=1.0, digits=2):
 
 
 def collect_tuning(run_folder, command, status):
+    # read the revision before the parameter sets in model/ are rewritten
+    revision_text = revision()
     failures = []
     runs = read_runs(run_folder, "record_tuning", CORNERS, TUNING_DATA, failures)
     date = run_date(runs)
@@ -459,7 +461,7 @@ def collect_tuning(run_folder, command, status):
         "blocks as schematics with estimated wire loads. Every other figure on this",
         "page comes from the model.",
         "",
-    ] + run_table(command, date, status) + [
+    ] + run_table(command, date, status, revision_text) + [
         "## Model",
         "",
         "The same rows are in `tuning.csv` beside this page.",
@@ -635,7 +637,7 @@ def collect_thd(run_folder, command, status):
         "table, which comes from the transistor chain with biquad 3 extracted from its",
         "layout and the other blocks as schematics with estimated wire loads.",
         "",
-    ] + run_table(command, date, status) + [
+    ] + run_table(command, date, status, revision()) + [
         "## Method",
         "",
         "Each point follows the `thd` bench. An AC run at the tone sets the input for",
