@@ -252,3 +252,9 @@ built yet (``signoff/pending``).
      - The aid acts on nctl alone.
      - rows ``startup_mismatch`` and ``release_mismatch``, 16 samples at
        tt, ss_cold and ff_cold
+   * - 23
+     - The committed model parameter sets, loaded as the README wires
+       them, failed to load after the model netlist changed.
+     - serious
+     - Sets re-made from the circuit as it stands.
+     - row ``shipped_model_cutoff`` at every corner

@@ -198,6 +198,11 @@ pre_osdi ambgmc_bank.osdi
 xfilter inp inn outp outn code0 code1 code2 code3 rext vcm vdd vss ambgmc_model
 ```
 
+The `shipped_model` bench loads the committed set of each corner in exactly
+this way and holds its cut-off within 5% of the transistor chain at codes 0,
+7 and 15 (row shipped_model_cutoff), so a set left behind by a change to the
+circuit fails the sign-off. Run `make record-tuning` after such a change.
+
 The model holds vcm with an ideal source and does not model rext, the
 supply current, noise, start-up or the common-mode loops. Its only
 nonlinearity is the third-order term, so it gives HD3 and not HD2 or hard

@@ -651,6 +651,17 @@ decks start from the operating point hints. The bench takes 18 to 27 CPU
 seconds a corner against 73 to 352, model_cutoff reads 0.76 to 3.18%, and the
 planted fault still reads 10.45% at tt and 12.90% at ss_cold.
 
+**Shipped parameter sets behind the circuit.** The sets in `model/params`
+were written by `make record-tuning` on 95d4b1c and never re-made after the
+cells were rewritten as drawn fingers and the model netlist took the CMFB
+sizes ncm1 to ncm3. Loaded as a user loads them, they stopped ngspice with
+"Undefined parameter [ncm1]" at every corner (`shipped_model`, b4ceaa5).
+The `model` bench fits its own set in each run, so model_cutoff held while
+the shipped model failed. The sets are re-made by `make record-tuning` on
+f129d68, and the `shipped_model` bench now loads the committed set of its
+corner and reads its cut-off within 1.06% of the transistor chain at codes
+0, 7 and 15 at every corner.
+
 ## Open
 
 **Cut-off drift over temperature (temperature_drift), now met.** At 1.8 V the unit
