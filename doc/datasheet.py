@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
 from record_signoff import RecordError, command_line, read_values  # noqa: E402
-from results_table import limit, worst  # noqa: E402
+from results_table import ROW_LABELS, ROW_NOTES, limit, worst  # noqa: E402
 
 CONFIGS = ["ambgmc", "ambgmc_biquad3"]
 TUNING_HEADER = ["corner", "code", "fc_mhz", "gd_ns", "gd_variation_ns"]
@@ -256,6 +256,18 @@ def eye_figures(page):
     return fields, figures
 
 
+def thd_comparison(page):
+    """Model and transistor THD at the one point that the THD record runs on both."""
+    rows = {cells[0]: cells for cells in markdown_rows(need(page).read_text().splitlines())}
+    found = {}
+    for label in ("Model", "Transistors"):
+        cells = rows.get(label)
+        if cells is None or len(cells) < 2 or not re.fullmatch(r"-?[\d.]+", cells[1]):
+            raise DatasheetError(f"{display(page)}: no THD of the {label.lower()} in its comparison table")
+        found[label] = float(cells[1])
+    return found["Model"], found["Transistors"]
+
+
 def subckt_ports(path):
     for line in need(path, "netlist").read_text().splitlines():
         fields = line.split()
@@ -356,6 +368,7 @@ def build(records, plots, out):
     tuning_date, tuning_page = record_date(tuning_path)
     sweeps = read_thd(thd_path)
     thd_date, thd_page = record_date(thd_path)
+    thd_model, thd_transistors = thd_comparison(thd_page)
     eye_page = records / "eye.md"
     eye_fields, eye = eye_figures(eye_page)
     pending = read_pending(ROOT / "signoff" / "pending")
@@ -448,11 +461,11 @@ def build(records, plots, out):
             found = config["worst"].get(row, {})
             cells = [number(found[corner]) if corner in found else "" for corner in names]
             status = verdict_word(config["signoff"][row]["Status"], spec)
-            rows.append([row, limit(spec), *cells, status, source_of(name, spec)])
+            rows.append([ROW_LABELS.get(row, row), limit(spec), *cells, status, source_of(name, spec)])
     lines += table(["Row", "Limit", *names, "Status", "Source"], rows)
     lines += ["", "Each row measures the following.", ""]
-    lines += table(["Row", "Description"], [[row, spec["about"]] for name in CONFIGS
-                                            for row, spec in configs[name]["specs"].items()])
+    lines += table(["Row", "Description"], [[row, ". ".join(filter(None, [spec["about"], ROW_NOTES.get(row)]))]
+                                            for name in CONFIGS for row, spec in configs[name]["specs"].items()])
     lines.append("")
 
     # list the unmet rows
@@ -517,6 +530,10 @@ def build(records, plots, out):
         f"The THD sweeps come from the Verilog-A model at tt, `{display(thd_path)}` ({thd_date},",
         f"page `{display(thd_page)}`). The specification's limit of -32 dB at 300 mVpp and 20 MHz is",
         "drawn dashed, and the transistor figures at every corner are the thd rows above.",
+        f"At code 15, 20 MHz and 300 mVpp the model gives {thd_model:.1f} dB where the",
+        f"transistors give {thd_transistors:.1f} dB (the comparison on that page). The model has a",
+        "third-order term alone, so read its sweeps for the shape of the curves, about",
+        f"{abs(thd_model - thd_transistors):.0f} dB {'below' if thd_model < thd_transistors else 'above'} the transistors at that point.",
         "",
         f"![THD against amplitude and tone]({link(plots / 'thd.png')})",
         "",

@@ -8,6 +8,13 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
+# Name the step beside its figure, because the locked row's description
+# leaves it out
+ROW_LABELS = {"step": "step (0 to +300 mV input)"}
+ROW_NOTES = {"step": "The figure is the overshoot of the step from 0 to +300 mV differential input, twice "
+             "the nominal peak, where the cells compress and the response does not ring. A step within "
+             "the nominal swing overshoots as a Bessel response does."}
+
 
 def load_rows(config):
     rows = {}
@@ -60,7 +67,7 @@ def main():
         cells = [f"{worst(by_corner[corner], spec):.3g}" if corner in by_corner else "" for corner in CORNERS]
         if not any(cells):
             cells[0] = "not run"
-        print(f"| {name} | {limit(spec)} | " + " | ".join(cells) + " |")
+        print(f"| {ROW_LABELS.get(name, name)} | {limit(spec)} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":

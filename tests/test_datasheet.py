@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 
-from datasheet import DatasheetError, build, read_thd, read_tuning, worst_by_corner  # noqa: E402
+from datasheet import DatasheetError, build, read_thd, read_tuning, thd_comparison, worst_by_corner  # noqa: E402
 from record_signoff import RecordError, read_values, write_record  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -78,6 +78,23 @@ def test_tuning_without_every_code_fails(tmp_path):
 def test_thd_with_text_value_fails():
     with pytest.raises(DatasheetError, match="line 3: thd_db 'n/a'"):
         read_thd(CASES / "thd_not_number.csv")
+
+
+COMPARISON = "| Netlist | THD (dB) | HD3 (dB) |\n|---|---|---|\n| Model | -53.79 | -53.79 |\n| Transistors | {} | -45.94 |\n"
+
+
+def test_thd_comparison_reads_both_netlists(tmp_path):
+    page = tmp_path / "thd.md"
+    page.write_text(COMPARISON.format("-44.10"))
+    assert thd_comparison(page) == (-53.79, -44.10)
+
+
+@pytest.mark.parametrize("transistors", ["failed", ""])
+def test_thd_comparison_without_transistor_figure_fails(tmp_path, transistors):
+    page = tmp_path / "thd.md"
+    page.write_text(COMPARISON.format(transistors))
+    with pytest.raises(DatasheetError, match="no THD of the transistors"):
+        thd_comparison(page)
 
 
 def test_record_copies_values_and_states_verdict(tmp_path):

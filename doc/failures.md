@@ -662,6 +662,17 @@ f129d68, and the `shipped_model` bench now loads the committed set of its
 corner and reads its cut-off within 1.06% of the transistor chain at codes
 0, 7 and 15 at every corner.
 
+**Model THD 9.7 dB below the transistors.** With the parameter sets of the
+finger-true cells (`make record-thd` on f733fc4) the model gives -53.8 dB at
+code 15, 20 MHz and 300 mVpp where the transistor chain gives -44.1 dB,
+against -45.6 and -43.5 dB on 95d4b1c. The fitted c3 of the unit cell fell
+from -0.49 to -0.19 /V2 over its +/- 0.15 V span, while the chain's HD3 at
+that point moved only from -43.8 to -45.9 dB, so most of the chain's
+distortion now lies beyond the cubic term. The current limit of the model
+transconductor (`signoff/pending`, model_current_limit) is the planned
+change. Until then the datasheet gives the difference beside the model's
+sweeps.
+
 ## Open
 
 **Cut-off drift over temperature (temperature_drift), now met.** At 1.8 V the unit

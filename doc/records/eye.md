@@ -10,16 +10,16 @@ rate. It runs at the typical corner with biquad 3 extracted from its layout
 | Run | |
 |---|---|
 | Command | `signoff sim signoff/ambgmc.toml eye --corner tt --samples 0 -j 2 --out build/records/eye` |
-| Date | 2026-12-21 08:24 UTC |
-| Revision | 95d4b1c |
+| Date | 2026-12-22 06:48 UTC |
+| Revision | f733fc4 |
 | signoff exit status | 0 |
 
 | Figure | Value |
 |---|---|
-| eye_code_155 | 11 |
-| eye_code_270 | 3 |
-| opening_155_pct | 99.879 |
-| opening_270_pct | 99.879 |
+| eye_code_155 | 10 |
+| eye_code_270 | 2 |
+| opening_155_pct | 99.947 |
+| opening_270_pct | 99.912 |
 
 `doc/plots/eye.png` was made from the
 waveforms of this run (`eye_155.txt` and `eye_270.txt`), each folded over two bit

@@ -14,8 +14,8 @@ layout and the other blocks as schematics with estimated wire loads.
 | Run | |
 |---|---|
 | Command | `signoff sim records/model.toml record_thd --corner tt --samples 0 -j 1 --out build/records/thd` |
-| Date | 2026-12-21 08:36 UTC |
-| Revision | 95d4b1c |
+| Date | 2026-12-22 06:56 UTC |
+| Revision | f733fc4 |
 | signoff exit status | 0 |
 
 ## Method
@@ -35,12 +35,12 @@ Tone 20 MHz. The same rows are in `thd.csv` beside this page.
 
 | Output (mVpp) | Code 0 (dB) | Code 7 (dB) | Code 15 (dB) |
 |---|---|---|---|
-| 100 | -71.60 | -67.58 | -64.80 |
-| 200 | -59.49 | -55.48 | -52.71 |
-| 300 | -52.32 | -48.33 | -45.59 |
-| 400 | -47.15 | -43.19 | -40.48 |
-| 500 | -43.05 | -39.13 | -36.46 |
-| 600 | -39.61 | -35.73 | -33.13 |
+| 100 | -79.72 | -75.72 | -72.93 |
+| 200 | -67.66 | -63.66 | -60.87 |
+| 300 | -60.57 | -56.58 | -53.79 |
+| 400 | -55.51 | -51.52 | -48.75 |
+| 500 | -51.55 | -47.58 | -44.82 |
+| 600 | -48.28 | -44.33 | -41.59 |
 
 ## Against tone frequency
 
@@ -48,13 +48,13 @@ Output 300 mVpp differential.
 
 | Tone (MHz) | Code 0 (dB) | Code 7 (dB) | Code 15 (dB) |
 |---|---|---|---|
-| 5 | -62.01 | -59.08 | -56.42 |
-| 10 | -57.73 | -53.91 | -50.95 |
-| 20 | -52.32 | -48.33 | -45.59 |
-| 30 | -48.99 | -45.21 | -42.99 |
-| 40 | -46.66 | -43.26 | -41.91 |
-| 50 | -44.90 | -42.09 | -42.20 |
-| 60 | -43.56 | -41.63 | -43.66 |
+| 5 | -70.05 | -67.22 | -64.60 |
+| 10 | -65.90 | -62.12 | -59.17 |
+| 20 | -60.57 | -56.58 | -53.79 |
+| 30 | -57.28 | -53.47 | -51.17 |
+| 40 | -54.98 | -51.53 | -50.09 |
+| 50 | -53.27 | -50.37 | -50.47 |
+| 60 | -51.97 | -49.91 | -52.12 |
 
 ## Model against transistors
 
@@ -62,11 +62,11 @@ Code 15, 20 MHz, 300 mVpp, the same deck and step on both netlists.
 
 | Netlist | THD (dB) | HD2 (dB) | HD3 (dB) | Output (mVpp) |
 |---|---|---|---|---|
-| Model | -45.59 | below -120 | -45.59 | 298.5 |
-| Transistors | -43.54 | -78.51 | -43.80 | 298.1 |
-| Difference, model minus transistors | -2.05 |  | -1.79 | +0.4 |
+| Model | -53.79 | below -120 | -53.79 | 299.4 |
+| Transistors | -44.10 | -87.27 | -45.94 | 298.3 |
+| Difference, model minus transistors | -9.70 |  | -7.85 | +1.1 |
 
 The model has only a third-order term in each transconductor, so its THD is
 HD3-dominated and it misses HD2 and the transistors' compression, as this
-point shows, where the transistors give HD2 of -78.5 dB (the model's is below -120 dB)
-and 298.1 mVpp of output where the model gives 298.5 mVpp.
+point shows, where the transistors give HD2 of -87.3 dB (the model's is below -120 dB)
+and 298.3 mVpp of output where the model gives 299.4 mVpp.
