@@ -29,7 +29,12 @@ SOURCES = {
 }
 
 # benches that simulate blocks without the drawn biquad 3
-SCHEMATIC_BENCHES = {"cell", "cmfb"}
+SCHEMATIC_BENCHES = {"cell"}
+MODEL_BENCHES = {"model", "shipped_model"}
+
+# bit rates of the code advice, and the cut-off in units of the bit rate
+BIT_RATES_MBPS = [155.52, 270]
+CUTOFF_PER_BIT_RATE = 0.7
 PINS = [
     ("inp, inn", "input", "Differential input. Drive each pin through 50 ohm from a source at vcm. "
      "The input common mode may be vcm +/- 0.1 V, and 300 mVpp differential is nominal."),
@@ -99,7 +104,7 @@ def worst_by_corner(records, specs, corners):
 def source_of(config, spec):
     if config == "ambgmc_biquad3":
         return SOURCES["layout"]
-    if spec["figure"].startswith("model."):
+    if spec["figure"].split(".")[0] in MODEL_BENCHES:
         return SOURCES["model"]
     if spec["figure"].split(".")[0] in SCHEMATIC_BENCHES:
         return SOURCES["schematic"]
@@ -123,7 +128,8 @@ def markdown_rows(lines):
     for line in lines:
         line = line.strip()
         if line.startswith("|") and line.endswith("|") and not set(line) <= set("|-: "):
-            yield [cell.strip() for cell in line[1:-1].split("|")]
+            # split on the pipes that Markdown does not escape
+            yield [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
 def run_table(page):
@@ -329,7 +335,7 @@ def number(value):
 
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines + ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
 
 
 def cite(page, fields):
@@ -384,6 +390,19 @@ def build(records, plots, out):
     plot_cutoff(curves, names, plots / "cutoff.png")
     plot_thd(sweeps, plots / "thd.png")
 
+    # name the codes nearest 0.7 times each bit rate at tt, from the tuning table
+    if "tt" not in curves:
+        raise DatasheetError(f"{display(tuning_path)}: no typical corner for the code advice")
+    advice = {rate: min(range(16), key=lambda code: abs(curves["tt"][code]["fc_mhz"] - CUTOFF_PER_BIT_RATE * rate))
+              for rate in BIT_RATES_MBPS}
+    eye_codes = {155.52: int(float(eye["eye_code_155"])), 270: int(float(eye["eye_code_270"]))}
+    if eye_codes == advice:
+        eye_agreement = ("The eye bench, which picks its codes on the transistors, chose the same codes "
+                         f"in {cite(eye_page, eye_fields)}.")
+    else:
+        eye_agreement = (f"The eye bench, which picks its codes on the transistors, chose {eye_codes[155.52]} and "
+                         f"{eye_codes[270]} in {cite(eye_page, eye_fields)}.")
+
     chain, biquad = configs["ambgmc"], configs["ambgmc_biquad3"]
     vdds = [corner["vdd"] for corner in corners]
     temps = [corner["temp"] for corner in corners]
@@ -427,8 +446,8 @@ def build(records, plots, out):
         "",
         "Gm follows 2.4/(2 rext), so a different rext scales every cut-off by the inverse",
         "ratio. Choose the code from the tuning table below. At the typical corner the",
-        f"code nearest 0.7 times the bit rate is {eye['eye_code_155']} for 155.52 Mb/s and",
-        f"{eye['eye_code_270']} for 270 Mb/s ({cite(eye_page, eye_fields)}). A code change while the",
+        f"code nearest {CUTOFF_PER_BIT_RATE} times the bit rate is {advice[155.52]} for 155.52 Mb/s and {advice[270]} for 270 Mb/s",
+        f"in that table. {eye_agreement} A code change while the",
         "filter runs moves the output common mode for a short time, which the common-mode",
         "loops remove.",
         "",

@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 
-from datasheet import DatasheetError, build, read_thd, read_tuning, thd_comparison, worst_by_corner  # noqa: E402
+from datasheet import (  # noqa: E402
+    DatasheetError, build, markdown_rows, read_thd, read_tuning, thd_comparison, worst_by_corner)
 from record_signoff import RecordError, read_values, write_record  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -78,6 +79,11 @@ def test_tuning_without_every_code_fails(tmp_path):
 def test_thd_with_text_value_fails():
     with pytest.raises(DatasheetError, match="line 3: thd_db 'n/a'"):
         read_thd(CASES / "thd_not_number.csv")
+
+
+def test_markdown_rows_keep_escaped_pipes():
+    lines = ["| Row | Limit |", "|---|---|", "| vdd - \\|Vth,p\\| of the diode | at least 50 |"]
+    assert list(markdown_rows(lines)) == [["Row", "Limit"], ["vdd - |Vth,p| of the diode", "at least 50"]]
 
 
 COMPARISON = "| Netlist | THD (dB) | HD3 (dB) |\n|---|---|---|\n| Model | -53.79 | -53.79 |\n| Transistors | {} | -45.94 |\n"

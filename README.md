@@ -33,46 +33,48 @@ the transistors at each corner, runs the long records. The datasheet is
 
 ## Results
 
-The table comes from `signoff run signoff/ambgmc.toml` on revision ae1981f
-(2026-12-21, 8 cores), printed by `python3 doc/results_table.py` from that
-run's `values.csv`, and the biquad3_q rows from `signoff run
-signoff/ambgmc_biquad3.toml` on the same revision. Each
-figure is the worst at its corner, over every code, input common mode and
-mismatch sample that the row covers. Every bench that runs the whole filter
-(`ac`, `tempco`, `thd`, `noise`, `supply`, `step`, `eye`, `startup`,
-`gmloop`, `cmfb`, `model`) used the extracted biquad 3, with its fingers
-merged as drawn, and the other blocks as schematics with estimated wire
-loads. signoff labels these figures "schematic" because not every block is
-drawn. The `cell` bench uses schematics only. The model rows compare the
-Verilog-A model, fitted in the same run, with the transistor chain. Stretch
-rows gate nothing. The four common-mode rows were not judged, because the
-`cmfb` post stops at ss_hot (below); the table gives the figures that the
-deck printed at the other corners, and node_common_mode and
-cmfb_line_margin also at ss_hot. `doc/datasheet.md` gives the figures of the
-earlier circuit with the records that CI does not make.
+The table comes from the CI run of revision 1a11a02 (2026-12-22, 8 cores):
+`.ci/run` on a fresh clone in a sibling folder with an empty HOME, which runs
+`signoff run` on both configurations. `python3 doc/results_table.py` printed
+it from that run's `values.csv`, and the biquad3_q rows come from the run of
+`signoff/ambgmc_biquad3.toml`. Each figure is the worst at its corner, over
+every code, input common mode and mismatch sample that the row covers. Every
+bench that runs the whole filter (`ac`, `tempco`, `thd`, `noise`, `supply`,
+`step`, `eye`, `startup`, `startup_mismatch`, `gmloop`, `cmfb`, `model`,
+`shipped_model`) used the extracted biquad 3, with its fingers merged as
+drawn, and the other blocks as schematics with estimated wire loads.
+signoff labels these figures "schematic" because not every block is drawn.
+The `cell` bench uses schematics only. The model rows compare the Verilog-A
+model with the transistor chain, fitted in the same run (model_cutoff) or
+loaded from `model/params` (shipped_model_cutoff). Stretch rows gate
+nothing. The four common-mode rows were not judged, because the `cmfb` post
+stops at ss_hot (below). The table gives the figures that the deck printed
+at the other corners, and node_common_mode and cmfb_line_margin also at
+ss_hot. `doc/datasheet.md` is built from the records of this run and from
+the tuning, distortion and eye records of f733fc4.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | coverage | <= 6 % | 4.61 | 4.59 | 4.16 | 4.43 | 4.27 |
-| coverage_mismatch | <= 6 % | 4.67 |  |  |  |  |
+| coverage_mismatch | <= 6 % | 4.65 |  |  |  |  |
 | temperature_drift | <= 8 % | 2.27 |  | 2.78 |  | 2.47 |
 | group_delay | <= 0.5 ns | 0.03 | 0.0209 | 0.0259 | 0.0486 | 0.0416 |
-| group_delay_mismatch | <= 0.5 ns | 0.0829 |  |  |  |  |
+| group_delay_mismatch | <= 0.5 ns | 0.152 |  |  |  |  |
 | dc_gain | >= -1.5 and <= 1.5 dB | -0.533 | -0.66 | -0.713 | -0.531 | -0.519 |
-| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -1.22 |  |  |  |  |
+| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -1.49 |  |  |  |  |
 | thd | <= -32 dB | -44.1 | -38.6 | -49.3 | -35.9 | -49.7 |
-| thd_mismatch | <= -32 dB | -41.4 |  |  |  |  |
+| thd_mismatch | <= -32 dB | -33.8 |  |  |  |  |
 | thd_stretch | <= -38 dB (stretch) | -44.1 | -38.6 | -49.3 | -35.9 | -49.7 |
 | noise | <= 1.0 mV | 0.753 | 0.635 | 0.905 | 0.63 | 0.907 |
 | supply_current | <= 14 mA | 11.4 |  |  |  |  |
 | eye | >= 90 % | 99.9 |  |  |  |  |
-| step | <= 5 % | 0.00224 | 0.00309 | 0.000341 | 0.00195 | 0.000288 |
+| step (0 to +300 mV input) | <= 5 % | 0.00224 | 0.00309 | 0.000341 | 0.00195 | 0.000288 |
 | cmfb_phase_margin | >= 45 deg | 57.7 | 63.8 |  | 55.3 | 47.7 |
 | gm_loop_phase_margin | >= 45 deg | 79.2 | 80.8 | 82.6 | 76.5 | 78.5 |
-| rext_regulator_phase_margin | >= 45 deg | 53.8 | 57.9 | 61.4 | 46.8 | 51.3 |
-| startup | <= 5 % | 0.0265 | 0.0516 | 0.824 | 0.0288 | 0.00196 |
-| model_cutoff | <= 5 % | 1.97 | 2.53 | 1.42 | 1.27 | 1.07 |
-| model_delay_all_codes | <= 0.5 ns (stretch) | 0.104 | 0.104 | 0.102 | 0.096 | 0.0947 |
+| rext_regulator_phase_margin | >= 45 deg | 53.8 | 58 | 61.4 | 46.8 | 51.3 |
+| startup | <= 5 % | 0.00654 | 0.0554 | 0.148 | 0.00205 | 0.00102 |
+| model_cutoff | <= 5 % | 0.472 | 1.06 | 0.254 | 0.527 | 0.617 |
+| model_delay_all_codes | <= 0.5 ns (stretch) | 0.0891 | 0.0892 | 0.0895 | 0.0956 | 0.0812 |
 | coverage_input_cm | <= 6 % | 4.61 | 4.59 | 4.17 | 4.43 | 4.27 |
 | dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.696 | -0.887 | -0.759 | -0.763 | -0.577 |
 | group_delay_input_cm | <= 0.5 ns | 0.03 | 0.0211 | 0.0268 | 0.0487 | 0.0418 |
@@ -88,15 +90,15 @@ earlier circuit with the records that CI does not make.
 | cell_pcas | >= 0.25 V (stretch) | 1.01 | 0.709 | 0.786 | 1.24 | 1.32 |
 | cell_cmfb_line | >= 0 mV (stretch) | 653 | 380 | 531 | 788 | 922 |
 | cell_gm_drift | <= 6 % (stretch) | 0.647 | 0.665 | 0.665 | 0.611 | 0.611 |
-| cell_cascode_margin_swing | <= 50 mV | 1.15 | 10 | 10 | 6.42 | 6.42 |
+| cell_cascode_margin_swing | <= 50 mV | 1.14 | 10 | 10 | 6.43 | 6.43 |
 | cell_pair_margin_hot | >= 50 mV | 230 | 253 | 253 | 206 | 206 |
 | cell_cout_drift | <= 5 fF | 6.35 | 6.7 | 6.7 | 6.27 | 6.27 |
-| cell_cin_drift | <= 5 fF | 0.0532 | 0.0761 | 0.0761 | 0.0909 | 0.0909 |
+| cell_cin_drift | <= 5 fF | 0.0531 | 0.0761 | 0.0761 | 0.091 | 0.091 |
 | node_common_mode | <= 30 mV | 11.8 | 30.5 | 31.0 | 16.2 | 38.6 |
 | cmfb_line_margin | >= 50 mV | 113 | 78.5 | 173 | 72.1 | 162 |
 | cmfb_loop_gain | >= 20 dB | 16.5 | 15.0 |  | 18.4 | 17.1 |
 | gm_loop_error | >= -2 and <= 2 % | -1.19 | -1.58 | -0.988 | -1.08 | -0.6 |
-| gm_loop_error_mismatch | <= 2 % | 3.6 |  |  |  |  |
+| gm_loop_error_mismatch | <= 2 % | 4.47 |  |  |  |  |
 | gm_loop_amplifier_low | >= 50 mV | 325 | 476 | 245 | 386 | 90.2 |
 | gm_loop_amplifier_high | >= 50 mV | 440 | 445 | 188 | 666 | 321 |
 | gm_loop_amplifier_low_mismatch | >= 50 mV | 312 |  |  |  |  |
@@ -105,19 +107,26 @@ earlier circuit with the records that CI does not make.
 | eye_cold | >= 90 % |  | 99.3 |  |  |  |
 | step_settling | <= 8.5 ns | 5.01 | 5.24 | 5.07 | 5.08 | 4.88 |
 | step_settling_overdrive | <= 8.5 ns (stretch) | 30.4 | 30.3 | 7.36 | 31.3 | 8.33 |
-| startup_max_pad | <= 5 % | 0.0265 | 0.0516 | 0.479 | 0.0126 | 0.00196 |
+| startup_max_pad | <= 5 % | 0.00654 | 0.0554 | 0.105 | 0.00205 | 0.00102 |
 | startup_max_pad_slow | <= 5 % | 0.000275 | 6.6e-05 | 0.000237 | 0.000567 | 0.000122 |
+| shipped_model_cutoff | <= 5 % | 0.472 | 1.06 | 0.254 | 0.527 | 0.617 |
+| startup_mismatch | <= 200 mV | 45.6 | 50.4 |  | 35.6 |  |
+| release_mismatch | <= 200 mV | 45.6 | 50.3 |  | 35.6 |  |
 | biquad3_q (drawn block, extracted) | >= 0.98 and <= 1.06 | 1.02 | 1.01 | 1.01 | 1.02 | 1.02 |
 | biquad3_q_code0 (extracted) | >= 0.98 and <= 1.06 | 1.04 | 1.04 | 1.02 | 1.04 | 1.04 |
 | biquad3_q_code15 (extracted) | >= 0.98 and <= 1.06 | 1.01 | 1.00 | 0.998 | 1.01 | 1.01 |
 
-The run ended SIGNOFF FAIL before `signoff/pending` was brought up to date,
-and every row that failed is now listed there (printed by CI), with its best
-figure and its attempts in `doc/failures.md`: cmfb_phase_margin,
-node_common_mode, cmfb_line_margin and cmfb_loop_gain (below),
-cell_cout_drift (6.7 fF against 5 fF per unit) and gm_loop_error_mismatch
-(3.60%). Both planted circuit faults were caught, and every operating point
-converged without ngspice's transient fallback.
+The step row is the overshoot of the step from 0 to +300 mV differential
+input, twice the nominal peak, where the cells compress and the response
+does not ring. A step within the nominal swing overshoots as a Bessel
+response does.
+
+The run ended SIGNOFF OPEN, and every row that failed is listed in
+`signoff/pending` (printed by CI), with its best figure and its attempts in
+`doc/failures.md`: cmfb_phase_margin, node_common_mode, cmfb_line_margin and
+cmfb_loop_gain (below), cell_cout_drift (6.7 fF against 5 fF per unit) and
+gm_loop_error_mismatch (4.47%). Both planted circuit faults were caught, and
+every operating point converged without ngspice's transient fallback.
 `signoff/ambgmc_biquad3.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the
 three Q rows and its planted layout fault).
 
@@ -129,34 +138,32 @@ must for a latch, and the `cmfb` bench gives no figure there. Every node
 sits within 12 mV of vcm at tt and within 38.6 mV at every corner, and every
 cmfb line at least 72 mV inside its range.
 
-`.ci/run` on a fresh clone of 65c80a0 in a sibling folder, with an empty
-HOME, ended SIGNOFF OPEN for the filter (584 s of wall time, 62.3 CPU
-minutes) and SIGNOFF PASS for the drawn block (59 s, 3.4 CPU minutes), 65.6
-CPU minutes in all against the budget of 200 that lets a 2-core machine
-finish inside CI's 120 minutes, and no operating point needed ngspice's
-transient fallback. The sign-off of ae1981f behind the table took 769 s of wall
-time on 8 cores. `python3
+The filter took 905 s of wall time and 111.7 CPU minutes, and the drawn block
+92 s and 4.9 CPU minutes, 116.6 CPU minutes in all against the budget of 200
+that lets a 2-core machine finish inside CI's 120 minutes. `python3
 doc/bench_times.py` gives the minutes of each bench from its run folders.
 Each run is one ngspice process on one thread, and the folders' file times
 give its length. The fault rows rerun their bench at every corner.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| ac | 35 | 33.2 | 1.1 min (ff_cold) |
-| cell | 5 | 3.5 | 0.9 min (ff_hot) |
-| cmfb | 5 | 1.9 | 0.4 min (ss_cold) |
-| eye | 2 | 4.3 | 2.2 min (tt) |
-| gmloop | 25 | 9.5 | 1.7 min (ss_cold) |
-| model | 5 | 1.4 | 0.3 min (ss_cold) |
-| noise | 5 | 0.9 | 0.2 min (ff_hot) |
-| startup | 5 | 5.3 | 1.2 min (ff_cold) |
-| step | 5 | 6.9 | 1.5 min (ff_cold) |
+| ac | 35 | 24.6 | 0.9 min (tt_sample_9) |
+| cell | 5 | 2.0 | 0.5 min (ss_hot) |
+| cmfb | 5 | 1.6 | 0.3 min (ff_cold) |
+| eye | 2 | 3.8 | 2.0 min (ss_cold) |
+| gmloop | 25 | 7.4 | 0.7 min (ss_hot) |
+| model | 5 | 1.1 | 0.3 min (ss_cold) |
+| noise | 5 | 0.7 | 0.2 min (ff_cold) |
+| shipped_model | 5 | 0.6 | 0.1 min (ff_cold) |
+| startup | 5 | 4.6 | 1.0 min (tt) |
+| startup_mismatch | 48 | 40.5 | 1.1 min (ss_cold_sample_10) |
+| step | 5 | 5.5 | 1.1 min (ss_cold) |
 | supply | 1 | 0.2 | 0.2 min (tt) |
-| tempco | 3 | 6.4 | 2.2 min (ff_hot_vdd_1.8) |
-| thd | 25 | 14.4 | 1.2 min (ff_cold) |
-| gmloop (fault gmloop_sink_width) | 5 | 3.6 | 1.2 min (tt) |
-| model (fault ota_cascode_wire) | 5 | 1.2 | 0.3 min (ss_cold) |
-| all | 131 | 92.7 | |
+| tempco | 3 | 5.2 | 1.8 min (ss_hot_vdd_1.8) |
+| thd | 25 | 10.2 | 1.0 min (ss_hot) |
+| gmloop (fault gmloop_sink_width) | 5 | 2.5 | 0.5 min (tt) |
+| model (fault ota_cascode_wire) | 5 | 1.1 | 0.3 min (ff_cold) |
+| all | 184 | 111.6 | |
 
 `make crossed` runs the shortest bench of each block at the crossings of
 process, supply, temperature and passives that the locked corners leave out.

@@ -51,8 +51,8 @@ Every figure on this page was measured in the testbench fixture
 
 Gm follows 2.4/(2 rext), so a different rext scales every cut-off by the inverse
 ratio. Choose the code from the tuning table below. At the typical corner the
-code nearest 0.7 times the bit rate is 11 for 155.52 Mb/s and
-3 for 270 Mb/s (`doc/records/eye.md` (run of 2026-12-21 08:24 UTC, revision 95d4b1c)). A code change while the
+code nearest 0.7 times the bit rate is 10 for 155.52 Mb/s and 2 for 270 Mb/s
+in that table. The eye bench, which picks its codes on the transistors, chose the same codes in `doc/records/eye.md` (run of 2026-12-22 06:48 UTC, revision f733fc4). A code change while the
 filter runs moves the output common mode for a short time, which the common-mode
 loops remove.
 
@@ -74,60 +74,73 @@ Each entry is the worst value of the row at that corner, over every code, input
 common mode and mismatch sample that the row covers. The status is the one that
 signoff printed for the whole row, and a blank entry means that the row is not
 run at that corner. Stretch rows gate nothing. The chain rows come
-from `doc/records/signoff_ambgmc.md` (run of 2026-12-21 09:31 UTC, revision 95d4b1c), verdict SIGNOFF OPEN, and
-biquad3_q from `doc/records/signoff_ambgmc_biquad3.md` (run of 2026-12-21 09:32 UTC, revision 95d4b1c), verdict
+from `doc/records/signoff_ambgmc.md` (run of 2026-12-22 07:15 UTC, revision 1a11a02), verdict SIGNOFF OPEN, and
+biquad3_q from `doc/records/signoff_ambgmc_biquad3.md` (run of 2026-12-22 07:17 UTC, revision 1a11a02), verdict
 SIGNOFF PASS. signoff labels the chain figures "schematic" because
 not every block is drawn, although biquad 3 is simulated from its extracted layout.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| coverage | <= 6 % | 4.7 | 4.65 | 3.84 | 4.38 | 4.51 | met | transistors, biquad 3 extracted (capacitance only) |
+| coverage | <= 6 % | 4.61 | 4.59 | 4.16 | 4.43 | 4.27 | met | transistors, biquad 3 extracted (capacitance only) |
 | coverage_mismatch | <= 6 % | 4.65 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
-| temperature_drift | <= 8 % | 6.95 |  | 6.58 |  | 8.96 | missed | transistors, biquad 3 extracted (capacitance only) |
-| group_delay | <= 0.5 ns | 0.0766 | 0.133 | 0.341 | 0.129 | 0.116 | met | transistors, biquad 3 extracted (capacitance only) |
-| group_delay_mismatch | <= 0.5 ns | 0.136 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
-| dc_gain | >= -1.5 and <= 1.5 dB | -0.487 | -0.516 | -1.03 | -0.435 | -0.646 | met | transistors, biquad 3 extracted (capacitance only) |
-| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -0.879 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
-| thd | <= -32 dB | -43.5 | -36 | -41.8 | -36.7 | -48.1 | met | transistors, biquad 3 extracted (capacitance only) |
-| thd_mismatch | <= -32 dB | -36.4 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
-| thd_stretch | <= -38 dB (stretch) | -43.5 | -36 | -41.8 | -36.7 | -48.1 | missed (stretch) | transistors, biquad 3 extracted (capacitance only) |
-| noise | <= 1.0 mV | 0.775 | 0.647 | 0.855 | 0.655 | 0.924 | met | transistors, biquad 3 extracted (capacitance only) |
-| supply_current | <= 14 mA | 13.1 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
+| temperature_drift | <= 8 % | 2.27 |  | 2.78 |  | 2.47 | met | transistors, biquad 3 extracted (capacitance only) |
+| group_delay | <= 0.5 ns | 0.03 | 0.0209 | 0.0259 | 0.0486 | 0.0416 | met | transistors, biquad 3 extracted (capacitance only) |
+| group_delay_mismatch | <= 0.5 ns | 0.152 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
+| dc_gain | >= -1.5 and <= 1.5 dB | -0.533 | -0.66 | -0.713 | -0.531 | -0.519 | met | transistors, biquad 3 extracted (capacitance only) |
+| dc_gain_mismatch | >= -1.5 and <= 1.5 dB | -1.49 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
+| thd | <= -32 dB | -44.1 | -38.6 | -49.3 | -35.9 | -49.7 | met | transistors, biquad 3 extracted (capacitance only) |
+| thd_mismatch | <= -32 dB | -33.8 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
+| thd_stretch | <= -38 dB (stretch) | -44.1 | -38.6 | -49.3 | -35.9 | -49.7 | missed (stretch) | transistors, biquad 3 extracted (capacitance only) |
+| noise | <= 1.0 mV | 0.753 | 0.635 | 0.905 | 0.63 | 0.907 | met | transistors, biquad 3 extracted (capacitance only) |
+| supply_current | <= 14 mA | 11.4 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
 | eye | >= 90 % | 99.9 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
-| step | <= 5 % | 0.0328 | 0.11 | 1.24 | 0.0117 | 0.00126 | met | transistors, biquad 3 extracted (capacitance only) |
-| cmfb_phase_margin | >= 45 deg | 68 | 83 | 75.1 | 67.1 | 54.4 | met | transistors, schematic blocks only |
-| gm_loop_phase_margin | >= 45 deg | 98.8 | 96.9 | 96.1 | 95.4 | 95.4 | met | transistors, biquad 3 extracted (capacitance only) |
-| startup | <= 5 % | 0.00986 | 0.101 | 2.5 | 0.00107 | 0.00122 | met | transistors, biquad 3 extracted (capacitance only) |
-| model_cutoff | <= 5 % | 2.38 | 1.2 | 1.34 | 0.94 | 2.9 | met | model against transistors |
-| model_delay_all_codes | <= 0.5 ns (stretch) | 0.192 | 0.215 | 0.21 | 0.213 | 0.222 | met (stretch) | model against transistors |
-| coverage_input_cm | <= 6 % | 4.7 | 4.68 | 3.84 | 4.4 | 4.53 | met | transistors, biquad 3 extracted (capacitance only) |
-| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.586 | -0.675 | -1.43 | -0.616 | -0.689 | met | transistors, biquad 3 extracted (capacitance only) |
-| group_delay_input_cm | <= 0.5 ns | 0.0766 | 0.133 | 0.427 | 0.13 | 0.117 | met | transistors, biquad 3 extracted (capacitance only) |
-| thd_input_cm | <= -32 dB | -43.4 | -35.8 | -40.4 | -36.5 | -47.8 | met | transistors, biquad 3 extracted (capacitance only) |
-| cell_gm | >= 1.164 and <= 1.236 mS (stretch) | 1.2 | 1.2 | 1.2 | 1.21 | 1.2 | met (stretch) | transistors, schematic blocks only |
-| cell_gm_input_cm | >= 1.164 and <= 1.236 mS (stretch) | 1.19 | 1.18 | 1.24 | 1.18 | 1.2 | met (stretch) | transistors, schematic blocks only |
-| cell_gm_input_cm_high | >= 1.164 and <= 1.236 mS (stretch) | 1.21 | 1.21 | 1.15 | 1.23 | 1.2 | missed (stretch) | transistors, schematic blocks only |
-| cell_a0 | >= 100 (stretch) | 176 | 154 | 76.1 | 185 | 157 | missed (stretch) | transistors, schematic blocks only |
-| cell_gain_budget | <= 0.1 | 0.0532 | 0.0607 | 0.123 | 0.0507 | 0.0599 | missed | transistors, schematic blocks only |
-| cell_hd3 | <= -42 dB (stretch) | -50.4 | -42.1 | -52.1 | -43.3 | -65.9 | met (stretch) | transistors, schematic blocks only |
-| cell_phase | <= 3 deg (stretch) | 2.79 | 3 | 2.72 | 2.86 | 2.66 | met (stretch) | transistors, schematic blocks only |
-| cell_saturation | >= 50 mV (stretch) | 45.9 | 27.8 | 25.6 | 34.2 | 14.2 | missed (stretch) | transistors, schematic blocks only |
-| cell_pcas | >= 0.25 V (stretch) | 0.977 | 0.692 | 0.711 | 1.22 | 1.25 | met (stretch) | transistors, schematic blocks only |
-| cell_cmfb_line | >= 0 mV (stretch) | 651 | 403 | 510 | 799 | 896 | met (stretch) | transistors, schematic blocks only |
-| cell_gm_drift | <= 6 % (stretch) | 0.335 | 0.326 | 0.326 | 0.324 | 0.324 | met (stretch) | transistors, schematic blocks only |
-| gm_loop_error | >= -2 and <= 2 % | 0.1 | 0.0717 | 0.0167 | 0.625 | 0.331 | met | transistors, biquad 3 extracted (capacitance only) |
-| gm_loop_error_mismatch | <= 2 % | 3.35 |  |  |  |  | missed | transistors, biquad 3 extracted (capacitance only) |
-| gm_loop_amplifier_low | >= 50 mV | 368 | 502 | 316 | 417 | 154 | met | transistors, biquad 3 extracted (capacitance only) |
-| gm_loop_amplifier_high | >= 50 mV | 406 | 418 | 125 | 643 | 269 | met | transistors, biquad 3 extracted (capacitance only) |
-| gm_loop_amplifier_low_mismatch | >= 50 mV | 351 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
-| gm_loop_amplifier_high_mismatch | >= 50 mV | 382 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
+| step (0 to +300 mV input) | <= 5 % | 0.00224 | 0.00309 | 0.000341 | 0.00195 | 0.000288 | met | transistors, biquad 3 extracted (capacitance only) |
+| cmfb_phase_margin | >= 45 deg |  |  |  |  |  | not measured | transistors, biquad 3 extracted (capacitance only) |
+| gm_loop_phase_margin | >= 45 deg | 79.2 | 80.8 | 82.6 | 76.5 | 78.5 | met | transistors, biquad 3 extracted (capacitance only) |
+| rext_regulator_phase_margin | >= 45 deg | 53.8 | 58 | 61.4 | 46.8 | 51.3 | met | transistors, biquad 3 extracted (capacitance only) |
+| startup | <= 5 % | 0.00654 | 0.0554 | 0.148 | 0.00205 | 0.00102 | met | transistors, biquad 3 extracted (capacitance only) |
+| model_cutoff | <= 5 % | 0.472 | 1.06 | 0.254 | 0.527 | 0.617 | met | model against transistors |
+| model_delay_all_codes | <= 0.5 ns (stretch) | 0.0891 | 0.0892 | 0.0895 | 0.0956 | 0.0812 | met (stretch) | model against transistors |
+| coverage_input_cm | <= 6 % | 4.61 | 4.59 | 4.17 | 4.43 | 4.27 | met | transistors, biquad 3 extracted (capacitance only) |
+| dc_gain_input_cm | >= -1.5 and <= 1.5 dB | -0.696 | -0.887 | -0.759 | -0.763 | -0.577 | met | transistors, biquad 3 extracted (capacitance only) |
+| group_delay_input_cm | <= 0.5 ns | 0.03 | 0.0211 | 0.0268 | 0.0487 | 0.0418 | met | transistors, biquad 3 extracted (capacitance only) |
+| thd_input_cm | <= -32 dB | -43.9 | -38.5 | -47.5 | -35.8 | -48 | met | transistors, biquad 3 extracted (capacitance only) |
+| cell_gm | >= 1.164 and <= 1.236 mS (stretch) | 1.19 | 1.18 | 1.19 | 1.19 | 1.19 | met (stretch) | transistors, schematic blocks only |
+| cell_gm_input_cm | >= 1.164 and <= 1.236 mS (stretch) | 1.16 | 1.15 | 1.19 | 1.16 | 1.18 | missed (stretch) | transistors, schematic blocks only |
+| cell_gm_input_cm_high | >= 1.164 and <= 1.236 mS (stretch) | 1.2 | 1.21 | 1.18 | 1.22 | 1.19 | met (stretch) | transistors, schematic blocks only |
+| cell_a0 | >= 100 (stretch) | 149 | 119 | 113 | 158 | 169 | met (stretch) | transistors, schematic blocks only |
+| cell_gain_budget | <= 0.1 | 0.0638 | 0.0799 | 0.084 | 0.0601 | 0.0561 | met | transistors, schematic blocks only |
+| cell_hd3 | <= -42 dB (stretch) | -56.1 | -47.7 | -68 | -46.1 | -64.3 | met (stretch) | transistors, schematic blocks only |
+| cell_phase | <= 3 deg (stretch) | 2.01 | 1.85 | 1.83 | 2.13 | 2.22 | met (stretch) | transistors, schematic blocks only |
+| cell_saturation | >= 50 mV (stretch) | 29.4 | 14.4 | 36.1 | 21.8 | 31.1 | missed (stretch) | transistors, schematic blocks only |
+| cell_pcas | >= 0.25 V (stretch) | 1.01 | 0.709 | 0.786 | 1.24 | 1.32 | met (stretch) | transistors, schematic blocks only |
+| cell_cmfb_line | >= 0 mV (stretch) | 653 | 380 | 531 | 788 | 922 | met (stretch) | transistors, schematic blocks only |
+| cell_gm_drift | <= 6 % (stretch) | 0.647 | 0.665 | 0.665 | 0.611 | 0.611 | met (stretch) | transistors, schematic blocks only |
+| cell_cascode_margin_swing | <= 50 mV | 1.14 | 10 | 10 | 6.43 | 6.43 | met | transistors, schematic blocks only |
+| cell_pair_margin_hot | >= 50 mV | 230 | 253 | 253 | 206 | 206 | met | transistors, schematic blocks only |
+| cell_cout_drift | <= 5 fF | 6.35 | 6.7 | 6.7 | 6.27 | 6.27 | missed | transistors, schematic blocks only |
+| cell_cin_drift | <= 5 fF | 0.0531 | 0.0761 | 0.0761 | 0.091 | 0.091 | met | transistors, schematic blocks only |
+| node_common_mode | <= 30 mV |  |  |  |  |  | not measured | transistors, biquad 3 extracted (capacitance only) |
+| cmfb_line_margin | >= 50 mV |  |  |  |  |  | not measured | transistors, biquad 3 extracted (capacitance only) |
+| cmfb_loop_gain | >= 20 dB |  |  |  |  |  | not measured | transistors, biquad 3 extracted (capacitance only) |
+| gm_loop_error | >= -2 and <= 2 % | -1.19 | -1.58 | -0.988 | -1.08 | -0.6 | met | transistors, biquad 3 extracted (capacitance only) |
+| gm_loop_error_mismatch | <= 2 % | 4.47 |  |  |  |  | missed | transistors, biquad 3 extracted (capacitance only) |
+| gm_loop_amplifier_low | >= 50 mV | 325 | 476 | 245 | 386 | 90.2 | met | transistors, biquad 3 extracted (capacitance only) |
+| gm_loop_amplifier_high | >= 50 mV | 440 | 445 | 188 | 666 | 321 | met | transistors, biquad 3 extracted (capacitance only) |
+| gm_loop_amplifier_low_mismatch | >= 50 mV | 312 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
+| gm_loop_amplifier_high_mismatch | >= 50 mV | 411 |  |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
 | vcm_range | >= 1.0 and <= 1.2 V | 1.1 | 1.06 | 1.02 | 1.17 | 1.14 | met | transistors, biquad 3 extracted (capacitance only) |
-| eye_cold | >= 90 % |  | 99.5 |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
-| step_settling | <= 8.5 ns | 5.19 | 5.37 | 7.32 | 5.2 | 6.42 | met | transistors, biquad 3 extracted (capacitance only) |
-| step_settling_overdrive | <= 8.5 ns (stretch) | 22.5 | 52.5 | 7.49 | 23.8 | 5.81 | missed (stretch) | transistors, biquad 3 extracted (capacitance only) |
-| startup_max_pad | <= 5 % | 0.00986 | 0.101 | 2.35 | 0.00107 | 0.00122 | met | transistors, biquad 3 extracted (capacitance only) |
-| startup_max_pad_slow | <= 5 % | 0.000289 | 0.000479 | 6.4e-05 | 0.0003 | 0.000102 | met | transistors, biquad 3 extracted (capacitance only) |
-| biquad3_q | >= 0.98 and <= 1.06 | 1.04 | 1.03 | 0.994 | 1.02 | 1.03 | met | extracted layout |
+| eye_cold | >= 90 % |  | 99.3 |  |  |  | met | transistors, biquad 3 extracted (capacitance only) |
+| step_settling | <= 8.5 ns | 5.01 | 5.24 | 5.07 | 5.08 | 4.88 | met | transistors, biquad 3 extracted (capacitance only) |
+| step_settling_overdrive | <= 8.5 ns (stretch) | 30.4 | 30.3 | 7.36 | 31.3 | 8.33 | missed (stretch) | transistors, biquad 3 extracted (capacitance only) |
+| startup_max_pad | <= 5 % | 0.00654 | 0.0554 | 0.105 | 0.00205 | 0.00102 | met | transistors, biquad 3 extracted (capacitance only) |
+| startup_max_pad_slow | <= 5 % | 0.000275 | 6.6e-05 | 0.000237 | 0.000567 | 0.000122 | met | transistors, biquad 3 extracted (capacitance only) |
+| shipped_model_cutoff | <= 5 % | 0.472 | 1.06 | 0.254 | 0.527 | 0.617 | met | model against transistors |
+| startup_mismatch | <= 200 mV | 45.6 | 50.4 |  | 35.6 |  | met | transistors, biquad 3 extracted (capacitance only) |
+| release_mismatch | <= 200 mV | 45.6 | 50.3 |  | 35.6 |  | met | transistors, biquad 3 extracted (capacitance only) |
+| biquad3_q | >= 0.98 and <= 1.06 | 1.02 | 1.01 | 1.01 | 1.02 | 1.02 | met | extracted layout |
+| biquad3_q_code0 | >= 0.98 and <= 1.06 | 1.04 | 1.04 | 1.02 | 1.04 | 1.04 | met | extracted layout |
+| biquad3_q_code15 | >= 0.98 and <= 1.06 | 1.01 | 1 | 0.998 | 1.01 | 1.01 | met | extracted layout |
 
 Each row measures the following.
 
@@ -146,9 +159,10 @@ Each row measures the following.
 | noise | output noise (rms) from .noise, 1 to 500 MHz, code 15 |
 | supply_current | supply current, from a transient |
 | eye | vertical eye opening, PRBS7 at 155 and 270 Mb/s, code nearest 0.7 times the bit rate |
-| step | step response overshoot through 100 ohm with 50 ps edges, code nearest 150 MHz |
+| step | step response overshoot through 100 ohm with 50 ps edges, code nearest 150 MHz. The figure is the overshoot of the step from 0 to +300 mV differential input, twice the nominal peak, where the cells compress and the response does not ring. A step within the nominal swing overshoots as a Bessel response does. |
 | cmfb_phase_margin | phase margin of every common-mode feedback loop, codes 0 and 15 |
 | gm_loop_phase_margin | phase margin of the Gm reference loop, broken on nbias with every tail on the line |
+| rext_regulator_phase_margin | phase margin of the loop that forces vref across rext, worse of 2 pF and 15 pF on the pin |
 | startup | peak deviation of the reference current from its operating point over the last 200 ns after supply ramps of 1 ms and 1 us from 0 V |
 | model_cutoff | model cut-off against transistors, codes 0, 7 and 15 |
 | model_delay_all_codes | group delay variation from 10 MHz to cut-off at all 16 codes, from the model |
@@ -167,6 +181,13 @@ Each row measures the following.
 | cell_pcas | PMOS cascode gate above vss |
 | cell_cmfb_line | cmfb line against its headroom budget |
 | cell_gm_drift | spread of the unit transconductance from -40 to 125 C at 1.8 V, against 1/rext |
+| cell_cascode_margin_swing | movement of the NMOS cascode's Vds - Vdsat (smaller of xc1 and xc2) between -40 and 125 C at 1.8 V |
+| cell_pair_margin_hot | input pair's Vds - Vdsat (smaller of xm1 and xm2) at 125 C and 1.8 V |
+| cell_cout_drift | movement of the unit cell's output capacitance at 300 MHz between -40 and 125 C at 1.8 V |
+| cell_cin_drift | movement of the unit cell's input capacitance at 300 MHz between -40 and 125 C at 1.8 V |
+| node_common_mode | largest offset of any node pair's common mode from vcm, nodes A and B of every biquad and the output |
+| cmfb_line_margin | smallest distance of any cmfb line from the ends of its range, vdd - \|Vth,p\| of its CMFB diode and vcm - Vth,n of its CMFB pair |
+| cmfb_loop_gain | smallest DC loop gain of the common-mode loops, each opened in place by its probe |
 | gm_loop_error | unit transconductance on the loop's nbias against 2.4/(2 rext), 1.2 mS with 2 kohm |
 | gm_loop_error_mismatch | spread (1 sigma) of the loop's Gm error over the mismatch samples |
 | gm_loop_amplifier_low | error amplifier output above the saturation voltage of its NMOS output device |
@@ -179,7 +200,12 @@ Each row measures the following.
 | step_settling_overdrive | settling within 1% of the step from 0 to 300 mV differential, twice the nominal input peak, with the step_settling limit |
 | startup_max_pad | reference current deviation after a 1 us supply ramp with 15 pF on rext |
 | startup_max_pad_slow | reference current deviation after a 1 ms supply ramp with 15 pF on rext |
+| shipped_model_cutoff | cut-off of the model with the committed parameter set of the corner against the transistor chain, worst of codes 0, 7 and 15 |
+| startup_mismatch | largest common-mode offset from vcm of the biquad nodes, the outputs and the Gm loop's replica after 1 us and 1 ms supply ramps, code 15 |
+| release_mismatch | largest common-mode offset from vcm of the same nodes 20 us after release from the dead bias state (start-up detector high, pbias 100 mV low, every cell output at vdd), code 15 |
 | biquad3_q | Q of biquad 3 at code 7, extracted, driven alone through 50 ohm per side and loaded by the I2V, within 4% of 1.02 |
+| biquad3_q_code0 | Q of biquad 3 at code 0, driven and loaded as in biquad3_q |
+| biquad3_q_code15 | Q of biquad 3 at code 15, driven and loaded as in biquad3_q |
 
 ## Unmet rows and open items
 
@@ -188,52 +214,55 @@ signoff printed in the record named above.
 
 | Row | Limit | Figure | Reason |
 |---|---|---|---|
-| temperature_drift | <= 8 % | 8.9622 % at ff_hot vdd=1.8 | 8.96% at ff_hot, 6.95% at tt, 6.58% at ss_hot (CI run of 95d4b1c, biquad 3 merged as drawn fingers); code 0 drifts because the cell's output capacitance rises from 44.5 to 56.9 fF between -40 and 125 C at ff and 1.8 V, as the NMOS cascode's Vds margin shrinks with its Vt; six recorded attempts in doc/failures.md (the sixth, a Gm target with a positive temperature coefficient, reached 7.82% but made the operating point unreliable); not shown out of reach, because node A of biquad 1 was since found 90 mV above vcm at ff_hot with its CMFB line at 1.69 V (biquad3_common_mode), which no attempt has addressed |
-| gm_loop_error_mismatch | <= 2 % | 3.3462 % at tt, sigma of 20 samples | 3.35% at tt (1 sigma of 20 samples, one sample 9.5% high) against 2% (CI run of 95d4b1c); the four replica pairs' offset against dV = 100 mV dominates, and the four recorded attempts in doc/failures.md (replica cells at k = 0.5 and 1, larger loads) did not reach 2%; not shown out of reach, since a larger replica or dV has not been tried within the 0.9 mA left of the supply budget |
-| cell_gain_budget | <= 0.1 | 0.12328 at ss_hot | 0.123 at ss_hot (0.05 to 0.06 elsewhere, CI run of 95d4b1c); node B's gain at ss_hot fell from 91 to 76 when the load bias replicas were tripled for start-up, and five recorded attempts are in doc/failures.md (the fifth, the replicas at their former current, gave 0.1025 but a start-up too slow for the record); not shown out of reach |
+| cmfb_phase_margin | >= 45 deg | not measured | 47.7 deg at ff_hot and 55 to 64 deg at tt, ss_cold and ff_cold, but not measured at ss_hot: with biquad 3 drawn, Tian's loop gain of its node B line reads -6600 at 1 Hz there, because the common-mode coupling from node B through the feedback cell to node A and back through the forward cell outweighs node B's own output conductance; the closed loop holds (the operating point sits 31 mV from vcm), but loop_post refuses a negative loop gain at DC, as it must for a latch; signoff run of 1a11a02, 2026-12-22, as on ae1981f; three attempts in doc/failures.md (wider tails and pair, a larger controlled share, one more CMFB unit a node) |
+| node_common_mode | <= 30 mV | not measured | 38.6 mV at ff_hot, 31.0 at ss_hot, 30.5 at ss_cold, 16.2 at ff_cold and 11.8 at tt against 30 mV, biquad 3 drawn (ss_hot read by the deck, not judged, see cmfb_phase_margin); the bleed and fixed loads carry 3 to 4% of the tail current more than their replica predicts and the diode-loaded CMFB gain is near 0.8; three attempts in doc/failures.md |
+| cmfb_line_margin | >= 50 mV | not measured | met at every corner as printed (72.1 mV at ff_cold, 172.5 at ss_hot against 50), but not judged at ss_hot, where the cmfb post stops on node B of biquad 3 (see cmfb_phase_margin) |
+| cmfb_loop_gain | >= 20 dB | not measured | 15.0 dB at ss_cold, 16.5 at tt, 18.4 at ff_cold and 17.1 at ff_hot against 20 dB, node A loops; the damping cell's inputs sit on its own outputs, so its tails' output conductance loads node A's common mode k times; three attempts in doc/failures.md (CMFB pair three times wider, a larger controlled share, one more CMFB unit a node) |
+| cell_cout_drift | <= 5 fF | 6.6965 fF at ss_cold | 6.3 to 6.7 fF per unit against 5 fF (cell bench at -40 and 125 C, 1.8 V); the tracking ncas holds the NMOS cascode (margin swing 1 to 10 mV) and took the drift from 9.5 to 6.7 fF, and the rest sits on the PMOS cascodes and their source nodes, which no attempt has addressed yet |
+| gm_loop_error_mismatch | <= 2 % | 4.4724 % at tt, sigma of 20 samples | 4.47% at tt (1 sigma of 20 samples) against 2%, on the draws since the start-up aid lost its pbias device (the same circuit with that device kept and off read 3.60%, so the change is the draw, doc/failures.md); the four replica pairs' offset against dV = 100 mV dominates, and the four recorded attempts in doc/failures.md (replica cells at k = 0.5 and 1, larger loads) did not reach 2%; not shown out of reach, since a larger replica or dV has not been tried |
 
 | Item | Reason |
 |---|---|
-| crossed | crossed corners only (make crossed on 40d9b84, before the finger merge was mended, doc/records/crossed.md): dc_gain_input_cm -1.79 dB at ss_hot_rc_low, cell_gain_budget 0.165, gm_loop_amplifier_high 13 mV and vcm_range 0.9999 V at ff_hot_lovdd |
-| biquad3_common_mode | the drawn biquad 3 holds its nodes 82 to 182 mV above vcm at every corner (node A 103 mV at tt, CMFB line out of range at ss_hot), because its 3.5 to 5.7 um fingers fall in narrower bins of the kit's models than the schematic widths; no row measures node common modes, and the fix (fingers of at least 7 um, or a schematic with the drawn fingers and a re-centred load split) is not built, see doc/failures.md |
+| crossed | crossed corners only (make crossed on 6e18f4b, doc/records/crossed.md): vcm_range 0.9999 V at ff_hot_lovdd; node_common_mode (39.3 mV at ff_hot_rc_high), cmfb_loop_gain (11.2 dB at ss_hot_rc_low) and cell_cout_drift (7.5 fF) miss there as at the locked corners |
+| model_current_limit | design review, third round, fault 18: the model transconductor limited as IL tanh(Gm (v + c3' v^3)/(2 IL)) with IL fitted to the cell's clip, and the model's delay against the transistors; not built |
 
 ## Tuning
 
 The tuning curves come from the Verilog-A model at each corner, `doc/records/tuning.csv`
-(run of 2026-12-21 08:23 UTC, page `doc/records/tuning.md`). The model's cut-off is held
+(run of 2026-12-22 06:45 UTC, page `doc/records/tuning.md`). The model's cut-off is held
 against the transistors by the row model_cutoff above.
 
 ![Cut-off against code](plots/cutoff.png)
 
 | Code | tt (MHz) | ss_cold (MHz) | ss_hot (MHz) | ff_cold (MHz) | ff_hot (MHz) |
 |---|---|---|---|---|---|
-| 0 | 251 | 253 | 227 | 265 | 248 |
-| 1 | 225 | 227 | 207 | 236 | 224 |
-| 2 | 204 | 205 | 190 | 213 | 204 |
-| 3 | 186 | 187 | 176 | 193 | 186 |
-| 4 | 171 | 172 | 163 | 177 | 172 |
-| 5 | 158 | 159 | 152 | 163 | 159 |
-| 6 | 147 | 147 | 142 | 151 | 148 |
-| 7 | 137 | 137 | 133 | 141 | 138 |
-| 8 | 128 | 129 | 126 | 132 | 130 |
-| 9 | 121 | 121 | 119 | 124 | 122 |
-| 10 | 114 | 114 | 113 | 117 | 115 |
-| 11 | 108 | 108 | 107 | 110 | 109 |
-| 12 | 102 | 103 | 102 | 105 | 104 |
-| 13 | 97.3 | 97.8 | 97.2 | 99.6 | 98.9 |
-| 14 | 92.9 | 93.3 | 93 | 94.9 | 94.4 |
-| 15 | 88.7 | 89.1 | 89.1 | 90.7 | 90.3 |
+| 0 | 232 | 228 | 217 | 238 | 234 |
+| 1 | 210 | 207 | 199 | 214 | 212 |
+| 2 | 191 | 189 | 183 | 194 | 193 |
+| 3 | 176 | 174 | 170 | 178 | 178 |
+| 4 | 163 | 160 | 158 | 164 | 164 |
+| 5 | 151 | 149 | 147 | 152 | 153 |
+| 6 | 141 | 139 | 138 | 142 | 143 |
+| 7 | 132 | 131 | 130 | 133 | 134 |
+| 8 | 125 | 123 | 123 | 125 | 126 |
+| 9 | 118 | 116 | 117 | 118 | 119 |
+| 10 | 111 | 110 | 111 | 111 | 113 |
+| 11 | 106 | 105 | 105 | 105 | 107 |
+| 12 | 101 | 99.7 | 101 | 100 | 102 |
+| 13 | 96.1 | 95.2 | 96.2 | 95.6 | 97.1 |
+| 14 | 91.9 | 91 | 92.2 | 91.3 | 92.8 |
+| 15 | 88.1 | 87.2 | 88.5 | 87.4 | 88.9 |
 
 The flat group delay is taken at 10 MHz. Its variation from 10 MHz to the
 cut-off is given for the worst of the 16 codes.
 
 | Corner | Flat delay (ns) | Largest variation (ns) |
 |---|---|---|
-| tt | 2.05 to 4.94 | 0.192 |
-| ss_cold | 2.07 to 4.95 | 0.215 |
-| ss_hot | 2.21 to 4.99 | 0.21 |
-| ff_cold | 1.98 to 4.88 | 0.213 |
-| ff_hot | 2.07 to 4.92 | 0.222 |
+| tt | 2.11 to 5 | 0.0891 |
+| ss_cold | 2.14 to 5.03 | 0.0892 |
+| ss_hot | 2.21 to 4.98 | 0.0895 |
+| ff_cold | 2.06 to 5.02 | 0.0956 |
+| ff_hot | 2.08 to 4.95 | 0.0812 |
 
 The magnitude and group delay of the model at tt for all 16 codes are plotted in `doc/plots/response.png`.
 
@@ -241,40 +270,44 @@ The magnitude and group delay of the model at tt for all 16 codes are plotted in
 
 ## Linearity
 
-The THD sweeps come from the Verilog-A model at tt, `doc/records/thd.csv` (run of 2026-12-21 08:36 UTC,
+The THD sweeps come from the Verilog-A model at tt, `doc/records/thd.csv` (run of 2026-12-22 06:56 UTC,
 page `doc/records/thd.md`). The specification's limit of -32 dB at 300 mVpp and 20 MHz is
 drawn dashed, and the transistor figures at every corner are the thd rows above.
+At code 15, 20 MHz and 300 mVpp the model gives -53.8 dB where the
+transistors give -44.1 dB (the comparison on that page). The model has a
+third-order term alone, so read its sweeps for the shape of the curves, about
+10 dB below the transistors at that point.
 
 ![THD against amplitude and tone](plots/thd.png)
 
 | Amplitude (mVpp) | code 0 (dB) | code 7 (dB) | code 15 (dB) |
 |---|---|---|---|
-| 100 | -71.6 | -67.6 | -64.8 |
-| 200 | -59.5 | -55.5 | -52.7 |
-| 300 | -52.3 | -48.3 | -45.6 |
-| 400 | -47.1 | -43.2 | -40.5 |
-| 500 | -43 | -39.1 | -36.5 |
-| 600 | -39.6 | -35.7 | -33.1 |
+| 100 | -79.7 | -75.7 | -72.9 |
+| 200 | -67.7 | -63.7 | -60.9 |
+| 300 | -60.6 | -56.6 | -53.8 |
+| 400 | -55.5 | -51.5 | -48.8 |
+| 500 | -51.5 | -47.6 | -44.8 |
+| 600 | -48.3 | -44.3 | -41.6 |
 
 | Tone (MHz) | code 0 (dB) | code 7 (dB) | code 15 (dB) |
 |---|---|---|---|
-| 5 | -62 | -59.1 | -56.4 |
-| 10 | -57.7 | -53.9 | -51 |
-| 20 | -52.3 | -48.3 | -45.6 |
-| 30 | -49 | -45.2 | -43 |
-| 40 | -46.7 | -43.3 | -41.9 |
-| 50 | -44.9 | -42.1 | -42.2 |
-| 60 | -43.6 | -41.6 | -43.7 |
+| 5 | -70 | -67.2 | -64.6 |
+| 10 | -65.9 | -62.1 | -59.2 |
+| 20 | -60.6 | -56.6 | -53.8 |
+| 30 | -57.3 | -53.5 | -51.2 |
+| 40 | -55 | -51.5 | -50.1 |
+| 50 | -53.3 | -50.4 | -50.5 |
+| 60 | -52 | -49.9 | -52.1 |
 
 ## Eye
 
 The eye diagrams are PRBS7 at 155.52 and 270 Mb/s through the whole filter at the
-typical corner, from `doc/records/eye.md` (run of 2026-12-21 08:24 UTC, revision 95d4b1c).
+typical corner, from `doc/records/eye.md` (run of 2026-12-22 06:48 UTC, revision f733fc4).
 
 | Bit rate | Code | Vertical opening (%) |
 |---|---|---|
-| 155.52 Mb/s | 11 | 99.879 |
-| 270 Mb/s | 3 | 99.879 |
+| 155.52 Mb/s | 10 | 99.947 |
+| 270 Mb/s | 2 | 99.912 |
 
 ![Eye diagrams](plots/eye.png)
 
@@ -282,6 +315,6 @@ typical corner, from `doc/records/eye.md` (run of 2026-12-21 08:24 UTC, revision
 
 Biquad 3 (Q 1.02) with its two banks is drawn by `layout/ambgmc_biquad3.py`, and
 the chain is simulated with its extracted netlist. DRC, LVS and biquad3_q are
-in `doc/records/signoff_ambgmc_biquad3.md` (run of 2026-12-21 09:32 UTC, revision 95d4b1c).
+in `doc/records/signoff_ambgmc_biquad3.md` (run of 2026-12-22 07:17 UTC, revision 1a11a02).
 
 ![Layout of biquad 3](ambgmc_biquad3_layout.png)
